@@ -10,7 +10,7 @@ CELL_SPICE = $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 PORTS = clk rst_n shutter hit count[11:0]
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: all logic counter reset flow flow-figures test clean
+.PHONY: all logic layout counter reset flow flow-figures test clean
 
 all: logic build/hit_counter_final.spice
 
@@ -29,6 +29,19 @@ build/logic/hit_counter_cells.v: rtl/hit_counter.sv rtl/synth_cells.tcl
 build/hit_counter_cells.spice: build/logic/hit_counter_cells.v rtl/netlist_to_spice.py
 	$(PYTHON) rtl/netlist_to_spice.py $< --cells $(CELL_SPICE) \
 		--subckt hit_counter_cells --ports "$(PORTS)" -o $@
+
+# LAYOUT
+# Each script draws one cell from the kit's device generators and writes its GDS into build/layout.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS = comparator sr_latch
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; exit 1; }
 
 # BENCHES
 build/logic/hit_counter_tb.vvp: tests/hit_counter_tb.sv rtl/hit_counter.sv
@@ -64,4 +77,4 @@ test: build/logic/hit_counter_tb.vvp build/logic/hit_counter_reset_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
 clean:
-	rm -rf build/logic build/flow build/hit_counter.vvp build/hit_counter_cells.spice build/hit_counter_final.spice
+	rm -rf build/layout build/logic build/flow build/hit_counter.vvp build/hit_counter_cells.spice build/hit_counter_final.spice
