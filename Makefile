@@ -10,7 +10,7 @@ CELL_SPICE = $(CELL_LIB)/spice/sky130_fd_sc_hd.spice
 PORTS = clk rst_n shutter hit count[11:0]
 IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
-.PHONY: all logic layout counter reset flow flow-figures test clean
+.PHONY: all logic layout crossings counter reset flow flow-figures test clean
 
 all: logic build/hit_counter_final.spice
 
@@ -42,6 +42,16 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; exit 1; }
+
+# CROSSINGS
+# Every bench once, nominal, at the crossing corners of runs/crossings.toml; recorded in runs/crossings.md.
+CROSSINGS = slow_low fast_high_low_supply fast_high
+CROSSING_BENCHES = gain noise stability recovery offset delay baseline channel
+
+crossings: all
+	@mkdir -p build/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P 3 -I{} sh -c \
+		'signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner {} --samples 0 -j 2 --out build/crossings/{} > build/crossings/{}.log 2>&1'
 
 # BENCHES
 build/logic/hit_counter_tb.vvp: tests/hit_counter_tb.sv rtl/hit_counter.sv

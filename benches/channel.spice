@@ -105,8 +105,29 @@ alter vth = $&threshold
 resume
 
 * COUNTS
-* Counts are read at 2.5 us, after the last pulse, and again at the end of the 400 ns quiet window.
+* Counts are read after each pulse (1.1, 1.6, 2.1 and 2.5 us), where they must step 1, 2, 3 and 4,
+* and again at the end of the 400 ns quiet window.
 let failures = $calibration_failures
+let count_steps_wrong = 0
+let step = 1
+while step <= 3
+  let step_time = 0.6u + 0.5u*step
+  let step_counts = 0
+  let bit = 0
+  while bit < 12
+    let step_level = -1
+    meas tran step_level find v(count_{$&bit}) at=$&step_time
+    if step_level < -0.5
+      let failures = failures + 1
+    end
+    let step_counts = step_counts + (step_level gt 0.8)*2^bit
+    let bit = bit + 1
+  end
+  if step_counts <> step
+    let count_steps_wrong = count_steps_wrong + 1
+  end
+  let step = step + 1
+end
 let pulse_counts = 0
 let later_counts = 0
 let cell_counts = 0
@@ -127,6 +148,9 @@ while bit < 12
   let bit = bit + 1
 end
 let quiet_counts = later_counts - pulse_counts
+if pulse_counts <> 4
+  let count_steps_wrong = count_steps_wrong + 1
+end
 
 * POWER
 let supply_current = 1
@@ -143,6 +167,7 @@ echo "failed readings: $&failures"
 if failures = 0
   echo "pulse_counts = $&pulse_counts"
   echo "quiet_counts = $&quiet_counts"
+  echo "count_steps_wrong = $&count_steps_wrong"
   echo "kit_cell_counts = $&cell_counts"
   echo "power_uw = $&power_uw"
 end

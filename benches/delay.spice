@@ -1,4 +1,4 @@
-Comparator delay at 5 mV of either sign, shaper output on inn and threshold network on inp
+Comparator delay at 5 mV of either sign at the threshold level, shaper output on inn and threshold network on inp
 .include ../circuits/csa.spice
 .include ../circuits/shaper.spice
 .include ../circuits/comparator.spice
@@ -6,7 +6,8 @@ Comparator delay at 5 mV of either sign, shaper output on inn and threshold netw
 
 .param vdd=1.8
 .param ib_csa=2u ib_fb=2u ib_sh=2u
-.param vth=0.88
+.param vth=0.86
+.param vref_level=0.9 charge_current=200n
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 {vdd}
@@ -22,7 +23,7 @@ Ish vdd ib_sh DC {ib_sh}
 Rsh vdd ib_sh 10Meg
 
 * REFERENCE
-Vref vref_src 0 0.9
+Vref vref_src 0 {vref_level}
 Rvref vref_src vref 1k
 Cvref vref 0 1p
 
@@ -31,8 +32,10 @@ Vth vth_src 0 {vth}
 Rvth vth_src vth 10k
 Cvth vth 0 100f
 
-* QUIET DETECTOR
+* DETECTOR
+* One 1 fC pulse in the first run gives the peak. It is switched off for the decisions.
 Cdet in 0 150f
+Iq in 0 PULSE(0 {charge_current} 100.3n 1n 1n 4n 1)
 
 * CHANNEL BLOCKS
 xcsa in csa_out ib_csa ib_fb vdd 0 csa
@@ -51,15 +54,51 @@ Cwire_hit hit 0 3f
 .save v(vdd) v(clk) v(shaper_out) v(outp) v(outn)
 
 .control
+* wrong_decisions is made before the first analysis, so it stays visible in every later plot.
 let wrong_decisions = 0
 
-* BASELINE
+* THRESHOLD LEVEL
+* Baseline and 1 fC peak, read 0.2 ns before rising edges. vref then moves the quiet shaper
+* output down by half the peak, where every real decision is made.
+tran 0.1n 300n
+let failures = 0
+let baseline = -1
+meas tran baseline find v(shaper_out) at=99.8n
+let lowest = baseline
+let edge_index = 1
+while edge_index <= 19
+  let edge = 99.8n + 10n*edge_index
+  let sample = -1
+  meas tran sample find v(shaper_out) at=$&edge
+  if sample < 0
+    let failures = failures + 1
+  end
+  if sample < lowest
+    let lowest = sample
+  end
+  let edge_index = edge_index + 1
+end
+if baseline < 0 or baseline - lowest < 0.01
+  let failures = failures + 1
+end
+let level = 0.9 - (baseline - lowest)/2
+* Kept as shell variables, because vectors stay behind in the plot of the analysis that made them.
+set calibration_failures = "$&failures"
+alterparam vref_level = $&level
+alterparam charge_current = 0
+reset
+
+* QUIET LEVEL
 * Read just before a rising edge, where the kickback of the previous decision has settled.
 tran 20p 31n
-meas tran baseline find v(shaper_out) at=29.9n
-* Kept as shell variables, because vectors stay behind in the plot of the analysis that made them.
-let vth_hit = baseline + 0.005
-let vth_miss = baseline - 0.005
+let quiet = -1
+meas tran quiet find v(shaper_out) at=29.9n
+if quiet < 0
+  let wrong_decisions = wrong_decisions + 1
+end
+let wrong_decisions = wrong_decisions + $calibration_failures
+let vth_hit = quiet + 0.005
+let vth_miss = quiet - 0.005
 set vth_hit_value = $&vth_hit
 set vth_miss_value = $&vth_miss
 

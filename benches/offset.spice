@@ -1,4 +1,4 @@
-Comparator offset and kickback, shaper output on inn and threshold network on inp
+Comparator offset and kickback at the threshold level, shaper output on inn and threshold network on inp
 .include ../circuits/csa.spice
 .include ../circuits/shaper.spice
 .include ../circuits/comparator.spice
@@ -6,7 +6,8 @@ Comparator offset and kickback, shaper output on inn and threshold network on in
 
 .param vdd=1.8
 .param ib_csa=2u ib_fb=2u ib_sh=2u
-.param vth_center=0.9
+.param vref_level=0.9 charge_current=200n
+.param vth_center=0.86
 * The threshold ramps 1 mV a clock, so the flip is found to within 0.5 mV.
 .param span=0.02 ramp_start=20n ramp_stop=420n
 
@@ -24,7 +25,7 @@ Ish vdd ib_sh DC {ib_sh}
 Rsh vdd ib_sh 10Meg
 
 * REFERENCE
-Vref vref_src 0 0.9
+Vref vref_src 0 {vref_level}
 Rvref vref_src vref 1k
 Cvref vref 0 1p
 
@@ -33,8 +34,10 @@ Vth vth_src 0 PWL(0 {vth_center-span} {ramp_start} {vth_center-span} {ramp_stop}
 Rvth vth_src vth 10k
 Cvth vth 0 100f
 
-* QUIET DETECTOR
+* DETECTOR
+* One 1 fC pulse in the first run gives the peak. It is switched off for the ramp.
 Cdet in 0 150f
+Iq in 0 PULSE(0 {charge_current} 100.3n 1n 1n 4n 1)
 
 * CHANNEL BLOCKS
 xcsa in csa_out ib_csa ib_fb vdd 0 csa
@@ -50,10 +53,41 @@ Cwire_outp outp 0 1f
 Cwire_outn outn 0 1f
 Cwire_hit hit 0 3f
 
-.save v(vdd) v(clk) v(vth) v(shaper_out) v(hit)
+.save v(vdd) v(clk) v(vth) v(vth_src) v(shaper_out) v(hit)
 
 .control
-* BASELINE
+* THRESHOLD LEVEL
+* Baseline and 1 fC peak of this sample, read 0.2 ns before rising edges. vref then moves the
+* quiet shaper output down by half the peak, where every real decision is made.
+tran 0.1n 300n
+let failures = 0
+let baseline = -1
+meas tran baseline find v(shaper_out) at=99.8n
+let lowest = baseline
+let edge_index = 1
+while edge_index <= 19
+  let edge = 99.8n + 10n*edge_index
+  let sample = -1
+  meas tran sample find v(shaper_out) at=$&edge
+  if sample < 0
+    let failures = failures + 1
+  end
+  if sample < lowest
+    let lowest = sample
+  end
+  let edge_index = edge_index + 1
+end
+if baseline < 0 or baseline - lowest < 0.01
+  let failures = failures + 1
+end
+let half_peak_mv = 500*(baseline - lowest)
+let level = 0.9 - (baseline - lowest)/2
+echo "half_peak_mv = $&half_peak_mv"
+* Vectors stay behind in the plot of the analysis that made them, so the count is kept in a variable.
+set calibration_failures = "$&failures"
+alterparam vref_level = $&level
+alterparam charge_current = 0
+reset
 op
 let center = v(shaper_out)
 alterparam vth_center = $&center
@@ -61,29 +95,35 @@ reset
 
 * RAMP
 tran 50p 422n
+let failures = $calibration_failures
 let half = v(vdd)[0]/2
 meas tran hit_time when v(hit)=$&half rise=1 from=15n
 let flip_edge = floor(hit_time/10n)*10n
 let edge_before = flip_edge - 10n
-let window_end = flip_edge + 1n
+let period_end = flip_edge + 10n
 let input = v(vth) - v(shaper_out)
 meas tran input_at_flip find input at=$&flip_edge
 meas tran input_before find input at=$&edge_before
 let offset_mv = 500*(input_at_flip + input_before)
 
-* KICKBACK AT THE FLIP EDGE
-* Each excursion is the larger of the rise and the fall, from max(a, b) = (a + b + |a - b|)/2.
-meas tran inp_start find v(vth) at=$&flip_edge
-meas tran inp_high max v(vth) from=$&flip_edge to=$&window_end
-meas tran inp_low min v(vth) from=$&flip_edge to=$&window_end
+* KICKBACK OVER THE FLIP PERIOD
+* Both edges, the opening and the closing of the track switches. inp is taken against its source,
+* which removes the ramp. Each excursion is the larger of the rise and the fall, from
+* max(a, b) = (a + b + |a - b|)/2.
+let inp_error = v(vth) - v(vth_src)
+meas tran inp_start find inp_error at=$&flip_edge
+meas tran inp_high max inp_error from=$&flip_edge to=$&period_end
+meas tran inp_low min inp_error from=$&flip_edge to=$&period_end
 meas tran inn_start find v(shaper_out) at=$&flip_edge
-meas tran inn_high max v(shaper_out) from=$&flip_edge to=$&window_end
-meas tran inn_low min v(shaper_out) from=$&flip_edge to=$&window_end
+meas tran inn_high max v(shaper_out) from=$&flip_edge to=$&period_end
+meas tran inn_low min v(shaper_out) from=$&flip_edge to=$&period_end
 let kick_p = (inp_high - inp_low + abs(inp_high + inp_low - 2*inp_start))/2
 let kick_n = (inn_high - inn_low + abs(inn_high + inn_low - 2*inn_start))/2
 let kick_mv = 500*(kick_p + kick_n + abs(kick_p - kick_n))
 
-print offset_mv
-print kick_mv
+if failures = 0
+  print offset_mv
+  print kick_mv
+end
 .endc
 .end

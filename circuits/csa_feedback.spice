@@ -3,7 +3,9 @@
 xcf fb out sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 * TAIL FROM IFB
-* Two 1:10 mirrors of unit devices bring the 2 uA at ifb down to the 20 nA tail. A nA port current would be swamped by its source resistance.
+* A 1:10 and a 1:9 mirror of unit devices bring the 2 uA at ifb down to a 22 nA tail. A nA port current would be swamped by its source resistance.
+* 22 nA rather than 20 nA, because the small-signal reset slows with Cf and temperature, and at ff, 1.6 V, 70 C with high
+* capacitors the shaper baseline did not return within 500 ns.
 * Unit devices keep the ratios, because narrow and wide devices fall in different model bins.
 xmnd0 ifb ifb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnd1 ifb ifb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,7 +27,6 @@ xmpd5 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 xmpd6 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd7 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpd8 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpd9 pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpt common pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET REFERENCE

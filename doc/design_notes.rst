@@ -10,10 +10,10 @@ Reset loop oscillating
    A low-pass in front of the reset pair gave a growing oscillation near 4 MHz in a scratch deck of the CSA. The nA cancel mirror adds a pole near 120 ns, which made a third pole in the reset loop. The low-pass was dropped and the mirror made minimum size, and the same deck then decayed cleanly.
 
 Mirror ratios off by about two
-   The operating point showed a 58 nA reset tail where 5.6 nA was meant, and 16 uA in the folded-cascode source instead of 24 uA. Narrow and wide devices fall in different model bins, so ratios built from unlike widths do not hold. Every ratio is now built from identical unit devices, and the operating point then gave 6.7 nA and 22.8 uA.
+   The operating point of an early CSA showed a reset tail and a folded-cascode source current far from their design values, the tail about ten times too large. Narrow and wide devices fall in different model bins, so ratios built from unlike widths do not hold. Every ratio is now built from identical unit devices. The deck that showed it is not kept, so no figure is given here.
 
 No headroom for the reset pair at slow
-   The common source of the reset pair sat at 1.58 V with vdd at 1.6 V, because a pfet_01v8 at nA needs about 1 V of gate drive. A deep-subthreshold diode now sets the reset reference and with it the CSA output baseline near 0.45 V, and the common source then sat at 1.38 V at slow.
+   The common source of the reset pair sat within a few tens of mV of vdd at slow, because a pfet_01v8 at nA needs about 1 V of gate drive. A deep-subthreshold diode now sets the reset reference and with it a lower CSA output baseline, which leaves the pair in saturation. The deck that showed it is not kept, so no figure is given here.
 
 Conversion gain near 55 mV/fC
    The body capacitance of res_high_po (0.106 fF/um2, about 23 fF at each end) added to the shaper's feedback capacitor, and the feedback resistor loaded the OTA output. The network was sized with the body capacitance counted and the OTA pair moved into weak inversion, and the gain bench read 75 mV/fC at typical.
@@ -23,6 +23,9 @@ Conversion gain near 55 mV/fC
 
 Small pulse lost after a large one
    With a 6.7 nA reset tail, the recovery bench gave no hit for a 1 fC pulse 500 ns after a 4 fC pulse, because the reset of the large pulse was still running and held the shaper output above its baseline. A 20 nA tail (2 uA into ifb, divided by 100 inside) clears a 4 fC pulse in about 250 ns, and the bench then gave 7 to 8 hits at every corner. The higher tail costs ENC, see below.
+
+Baseline shift at fast transistors with high capacitors
+   At the crossing of ff, 1.6 V and 70 C with high resistors and capacitors, the recovery bench read a baseline shift of 5.39 mV after twenty 1 fC pulses, over the 5 mV row (``make crossings``, runs/crossings.md). The small-signal reset conductance of the Krummenacher pair with its 3 to 1 cancel is the standing current into the input over n times the thermal voltage, so the CSA returns with a time constant near 95 ns there (Cf of about 12 fF at 70 C), and the shaper output was still 5.8 mV high 500 ns after a pulse. Nine diode units instead of ten in the tail mirror raise the tail from 20 to 22 nA. In scratch copies of the crossing decks the shift fell to 4.36 mV and the ENC at fast, 70 C rose from 131.7 to 135.4 e-. A 25 nA tail gave 3.29 mV but 139.6 e-, and was not taken, because the faster reset costs ENC in direct proportion.
 
 Baseline shift of 14.7 mV
    After twenty 1 fC pulses the baseline moved 14.7 mV at typical and 9.3 mV at slow. The CSA's reset tail, about 100 ns, lay close to the shaper's time constant and was amplified by the shaper's undershoot. A faster small-signal reset and a 33 ns shaper time constant brought the shift to 0.7, 3.5 and 0.45 mV at typical, slow and fast.
@@ -48,6 +51,9 @@ Switch charge injection
 Comparator power
    The first sizing drew 41 uW at typical, 17 uW of it in a clock buffer driving a 4/0.5 um tail. A 2/0.15 um tail, a smaller buffer and a 6.4 um2 pair brought the comparator and SR latch to 28.5 uW and cut the slow delay from 1.74 to 1.25 ns (scratch, typical and slow).
 
+Kickback at the closing of the track switches
+   A copy of the offset bench with its window at the falling edge read 9.5, 8.7 and 8.7 mV on inp at typical, slow and fast. In a scratch offset deck at typical, each held input sat about 0.1 V below its source when the switches closed, because the pair's common source and drains were still rising and pulling the gates with them. A NOR input that held the switches open until the common source was up removed that part, but a spike of about 9 mV for 100 ps stayed at every corner, because the dummy gate edges led or lagged the switch gate edges by 50 to 120 ps. A sharpened track edge, pass-gate delays of 0.15 to 0.4 um and a plain inverter for the dummies each moved the spike between the two edges without removing it, and slower gate edges let the pair evaluate before the switches were open (up to 58 mV). Each input now reaches its switch and dummy through 20 kOhm into a 50 fF MIM capacitor, and the same scratch deck then read 1.3, 0.9 and 1.4 mV over the whole period. The common-source interlock was left out, because it gave no further gain once the inputs were isolated.
+
 Counter
 -------
 
@@ -65,3 +71,12 @@ Whole channel
 
 d_cosim does not run twice
    The channel bench first set its threshold in one transient and counted in a second, and the second read a count of 0. d_cosim with Icarus does not start again in a second analysis of the same run. The bench now pauses its single transient after the calibration pulse (``stop``), alters vth, and resumes, and the co-simulated counter then read 4 of 4 pulses (scratch at typical, and ``signoff sim signoff/channel.toml channel --corner typical``).
+
+Layout
+------
+
+SR latch outputs coupled to each other
+   The first drawn SR latch had 0.90 fF between q and qb and a set delay of 0.397 ns at slow, 0 C, on the extracted layout. The q riser ran 0.14 um from the qb gate strip, and the cross-coupling tracks were 0.4 um wide at 0.14 um spacing. Each riser now sits midway between two gate strips and the tracks are 0.2 um wide, which gave 0.63 fF and 0.382 ns (``signoff sim signoff/comparator.toml latch --corner slow``, extracted).
+
+SR latch bench starting on the metastable point
+   The latch bench found no set edge at slow, 0 C, on the extracted latch. Both inputs were low at the start, so the operating point was the latch's metastable point with both outputs near 0.79 V, and the extracted latch drifted high before the set pulse arrived. A reset pulse at 5 ns now puts the latch in a known state, and the row read 0.382 ns at slow, 0 C.
