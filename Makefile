@@ -12,7 +12,7 @@ IVERILOG_FLAGS = -g2012 -Wall -Wno-timescale
 
 .PHONY: all logic layout crossings counter reset flow flow-figures test clean
 
-all: logic build/hit_counter_final.spice
+all: logic layout build/hit_counter_final.spice
 
 logic: build/hit_counter.vvp build/hit_counter_cells.spice
 

@@ -10,7 +10,8 @@ xcomparator clk vth shaper_out outp outn vdd vss comparator
 xlatch outp outn hit hitb vdd vss sr_latch
 
 * ESTIMATED WIRE LOADS
-* Taken for a 55 um pixel: metal 2 and 3 runs of 20 to 60 um at about 0.1 fF/um, plus vias.
+* Routes between blocks, taken for a 55 um pixel: metal 2 and 3 runs of 20 to 60 um at about 0.1 fF/um, plus vias.
+* The drawn comparator and SR latch carry their own wiring in their extracted netlists, which was never estimated here.
 cw_in in vss 6f
 cw_csa csa_out vss 4f
 cw_shaper shaper_out vss 4f
