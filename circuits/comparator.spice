@@ -44,9 +44,10 @@ xswitch_n hold_n trackb local_n local_n sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.
 * Dummies on the input side take back the charge that each switch releases there as it opens. Sized by simulation, 0.75 of the switch.
 xdummy_p local_p track_dummy local_p local_p sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdummy_n local_n track_dummy local_n local_n sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* About 50 fF each besides the pair gate, which keeps the held inputs within 0.2 V while the pair evaluates.
-xhold_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xhold_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* About 100 fF each besides the pair gate. The pair's gate capacitance pulls each held input down as it evaluates, and
+* with 50 fF the pair kept so little overdrive at ss, 1.6 V, 0 C with low capacitors that the decision took 2.7 ns.
+xhold_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=9.8
+xhold_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=9.8
 
 * PREAMPLIFIER
 * 6.4 um2 each, which gave an offset sigma of 1.8 to 2.6 mV with the latch at slow. W/L of 10 keeps the gain near 20.

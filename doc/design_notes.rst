@@ -80,3 +80,26 @@ SR latch outputs coupled to each other
 
 SR latch bench starting on the metastable point
    The latch bench found no set edge at slow, 0 C, on the extracted latch. Both inputs were low at the start, so the operating point was the latch's metastable point with both outputs near 0.79 V, and the extracted latch drifted high before the set pulse arrived. A reset pulse at 5 ns now puts the latch in a known state, and the row read 0.382 ns at slow, 0 C.
+
+Comparator DRC while drawing
+   Each of these stopped the comparator script's DRC count at a non-zero value, and each fix brought it back to zero:
+
+   - Generator rings of different heights that shared a side made Magic refuse the overlap ("Can't abut or partially overlap between subcells"). Such shared sides are now drawn without contacts.
+   - An mcon on the ring of a short PMOS broke li.6 minimum area. It got the li strap that the other short PMOS devices have.
+   - Two metal1 pieces of one net at 0.13 um (met1.2), a metal2 jog 0.12 um from a via pad, two mcons 0.155 um apart and two metal1 notches near stub contacts. The pieces were merged, the jog and via moved, one mcon dropped and the stubs widened to the via pad.
+   - Drain risers and via stacks within 0.4 um of the wide MIM bottom plates (met3.2, met3.3d). The capacitors moved outward.
+   - The hold top-plate extension overlapped the plate by 0.06 um (met4.1). It was widened.
+   - Gaps of 0.44 um between n-wells of neighbouring rows (nwell.2a). The wells were filled across.
+   - Dropping the metal3 landings under the evaluate via3 broke metal3 minimum area and via3 enclosure. The landings stayed.
+
+Comparator LVS while drawing
+   The inputs were first labelled on the resistors' own contact strips, which are not top-cell metal, so LVS found no inp or inn port. The labels now sit on a top-cell metal1 copy of each strip. The precharge devices then reached vdd only through the n-well shared with the latch rings, which LVS reports as a device fed through a well, and a metal1 strap now joins the rings. Narrowing the outp and outn risers later moved them off their labels, and the labels were moved with them.
+
+Comparator symmetry
+   The first extraction had 0.041 fF more coupling from trackb into hold_n than into hold_p, drain_n 4.1 % heavier than drain_p because only it ran beside a source bar, and 0.047 fF of evaluate coupling into one drain through the latch's gate bar. A grounded metal2 line between the switch gate buses and the hold wiring, a matching source bar on the other side and a latch moved up by 0.5 um brought every clock-to-input coupling pair within 0.05 fF and the drain totals within 0.7 % (``signoff extract signoff/comparator.toml comparator``, extracted capacitors summed per net).
+
+Comparator delay after extraction
+   The first clean layout decided in 2.519 ns at slow, 0 C, against the 2.5 ns limit, where the schematic takes 1.468 ns (``signoff sim signoff/comparator.toml decision --corner slow``). Removing each net's extracted capacitors in turn charged 0.53 ns to the drains, 0.22 ns to evaluate and reset, 0.2 ns to the outputs and latch nodes and 0.16 ns to the common source. The evaluate riser moved to metal4, the drain risers start on the upper drain strips, the drain bars are spaced 0.3 um apart and the cross-coupled pair sits beside the reset driver, which gave 2.382 ns. Leaving the generator's metal1 off every source and drain strip, which roughly doubled each strip's capacitance, and contacting each strip only where its route lands gave 2.307 ns.
+
+Channel power after extraction
+   On the schematic the channel bench read 133.2 uW at typical. With the drawn comparator and SR latch it read 150.6 uW, over the 140 uW limit, and the comparator with its latch alone went from 27.8 to 45.4 uW in a scratch deck of the two blocks at typical. About 57 fF of wiring switches every clock cycle, most of it on evaluate, the common source, the drains and the switch gate buses. The counter's clock tree also held a bufinv_8 that the tree builder had added as a dummy load on an always-running leaf. ``-dont_use_dummy_load`` in the flow's tree settings removed it and brought the channel to 139.5 uW. Bare device strips and wider-spaced, narrower switch gate buses cut the comparator's switching wiring from 61.5 to 52.1 fF and its power to 43.0 uW.

@@ -16,10 +16,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # CLOCK TREE
-# The tree buffers draw from the channel supply at 100 MHz. Small buffers are used, and the
-# latency balancing across the count clock gate is left out, because its chain of delay buffers
+# The tree buffers draw from the channel supply at 100 MHz. The smallest clock buffer is used, and
+# the latency balancing across the count clock gate is left out, because its chain of delay buffers
 # costs more power than the skew it removes. The hold repair after the tree covers the skew.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay -dont_use_dummy_load
+# Dummy loads are left out too: the tree builder had hung a bufinv_8 on an always-running leaf.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1 -no_insertion_delay -dont_use_dummy_load
 
 # FLOORPLAN
 export CORE_UTILIZATION = 30

@@ -74,12 +74,12 @@ proc mos {name type x y w l contact {options {}}} {
 }
 
 # The right-hand capacitors are flipped, so that both bottom plate contacts face the axis.
-proc mim {name x y flipped} {
+proc mim {name x y flipped {length 5}} {
     global lift
     set y [expr {$y + $lift}]
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name \
-        {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 5 l 5}]
+        {*}[dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w 5 l $length]]
     if {$flipped} {
         select cell $name
         sideways
@@ -429,9 +429,9 @@ foreach y {1.4 7.65 22.76 31.75} {
 set lift 0.9
 # The vss bottom plates on metal3 shield the hold and isolation plates from the wiring below.
 mim isolate_cp -9.86 9.0 0
-mim hold_p -9.86 17.16 0
+mim hold_p -9.86 17.16 0 9.8
 mim isolate_cn 3.0 9.0 1
-mim hold_n 3.0 17.16 1
+mim hold_n 3.0 17.16 1 9.8
 
 # Top plates down to local_p, local_n and the hold trunks
 mirrored metal4 7.775 7.52 7.445 9.6
