@@ -86,7 +86,7 @@ Later change
      - Severity
      - Fix
      - Covered by
-   * - The comparator now tracks each input onto a 50 fF capacitor while clk is low and holds it while the preamplifier evaluates, to keep the kickback under 5 mV. The held input lags the shaper by a time constant of about 5 ns at slow, and the switches add kT/C noise of about 0.3 mV rms on each input, which no transient shows.
+   * - The comparator now tracks each input onto a 50 fF capacitor while clk is low and holds it while the preamplifier evaluates, to keep the kickback under 5 mV. The held input lags the shaper by a time constant of about 5 ns at slow, and the switches add kT/C noise of about 0.3 mV rms on each input, which no transient shows. The holds are now about 100 fF behind 20 kOhm of input isolation, and the lag that follows is in the last two rows of the review of the first whole channel.
      - medium
      - The lag is at most a few mV at the peak of a 1 fC pulse at slow. The kT/C term is small against the 1.3 mV of shaper noise. Both go into the model's comparator noise and offset when the model is built.
      - Rows ``offset``, ``kick``, ``delay`` and the ``channel`` counts. The model and yield rows are pending.
@@ -144,3 +144,11 @@ The landed channel was reviewed by reading its netlists, benches and plots, and 
      - medium
      - The comparator is drawn with the pair as a common-centroid quad with dummies, the switch and dummy gate lines as a symmetric pair shielded from the held inputs, and matched nets mirrored about the pair's axis. The input isolation also keeps clock coupling into the switch side off the pins.
      - Rows ``kick``, ``offset``, ``offset_both_temps`` and ``delay`` on the extracted comparator, and DRC and LVS in ``signoff/comparator.toml``.
+   * - At ss, 1.6 V, 0 C with low resistors and capacitors, a crossing that the specification's ranges allow, the extracted comparator decided in 2.73 ns against the 2.5 ns limit. The higher gain puts the threshold level lower, and the pair's gate capacitance pulled the 50 fF held inputs down as it evaluated, leaving it almost no overdrive.
+     - high
+     - Hold capacitors of about 100 fF (5 by 9.8 um). The extracted comparator then decided in 2.01 ns at the crossing and 1.81 ns at slow, 0 C. Signoff's corners cannot set low passives with ss, so the case stays a recorded crossing run.
+     - ``make crossings`` (runs/crossings.md), and the locked row ``delay`` at slow.
+   * - The larger hold capacitors track the input more slowly. In a scratch run of the offset deck's 1 fC pulse at slow, the held input read just before each rising edge peaked at 51.0 mV against 57.8 mV on the shaper output (88 %), where 50 fF held 96 % on the schematic. The threshold margin at slow falls from about 27 to 22 mV.
+     - medium
+     - Kept, because the delay limit binds at the crossing. A 10 kOhm isolation resistor recovered only 2 % of the peak on the schematic, since the PMOS switch dominates the tracking resistance at slow. The margin left is about five times the combined sigma of offset and baseline.
+     - Rows ``counts``, ``count_steps`` and ``quiet`` at every corner, and the yield row, which is not built yet (``channel:spec:yield`` in ``signoff/pending``).

@@ -57,7 +57,7 @@ def main(source, target):
     axes[2].set_ylabel("count")
     axes[2].set_yticks(range(int(count.max()) + 1))
     axes[2].set_xlabel("time (us)")
-    figure.suptitle("Whole channel at typical, comparator and SR latch extracted: calibration pulse, four 1 fC pulses, quiet window", fontsize=9)
+    figure.suptitle("Whole channel at typical, comparator and SR latch extracted:\ncalibration pulse, four 1 fC pulses, quiet window", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
