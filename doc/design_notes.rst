@@ -102,7 +102,7 @@ Comparator delay after extraction
    The first clean layout decided in 2.519 ns at slow, 0 C, against the 2.5 ns limit, where the schematic takes 1.468 ns (``signoff sim signoff/comparator.toml decision --corner slow``). Removing each net's extracted capacitors in turn charged 0.53 ns to the drains, 0.22 ns to evaluate and reset, 0.2 ns to the outputs and latch nodes and 0.16 ns to the common source. The evaluate riser moved to metal4, the drain risers start on the upper drain strips, the drain bars are spaced 0.3 um apart and the cross-coupled pair sits beside the reset driver, which gave 2.382 ns. Leaving the generator's metal1 off every source and drain strip, which roughly doubled each strip's capacitance, and contacting each strip only where its route lands gave 2.307 ns. The larger hold capacitors below brought it further down.
 
 Comparator slow at the low-capacitor crossing
-   At ss, 1.6 V, 0 C with low resistors and capacitors the extracted comparator decided in 2.73 ns against the 2.5 ns limit (``make crossings``), where the slow corner with high passives read about 2.2 ns. The higher gain at low capacitors puts the threshold level 12 mV lower, near 0.855 V, and the pair's gate capacitance pulls each 50 fF held input down as the pair evaluates, so the pair ran with almost no overdrive. On the schematic at that crossing, holds of about 100 fF gave 1.26 ns against 1.80 ns, a pair of 0.5 um length 1.38 ns, and leaving out the source reset 1.12 ns but a kick of 4.5 mV at fast. The hold capacitors are now 5 by 9.8 um, which fitted beside the pair without moving anything else, and the extracted comparator then decided in 2.01 ns at the crossing and 1.81 ns at slow, 0 C, with kicks of 1.4, 1.6 and 1.3 mV at typical, slow and fast (scratch runs of the crossing and channel configurations).
+   At ss, 1.6 V, 0 C with low resistors and capacitors the extracted comparator decided in 2.73 ns against the 2.5 ns limit (``make crossings``), where the slow corner with high passives read about 2.2 ns. The higher gain at low capacitors puts the threshold level 12 mV lower, near 0.855 V, and the pair's gate capacitance pulls each 50 fF held input down as the pair evaluates, so the pair ran with almost no overdrive. On the schematic at that crossing, holds of about 100 fF gave 1.26 ns against 1.80 ns, a pair of 0.5 um length 1.38 ns, and leaving out the source reset 1.12 ns but a kick of 4.5 mV at fast. The hold capacitors are now 5 by 9.8 um, which fitted beside the pair without moving anything else, and the extracted comparator then decided in 2.01 ns at the crossing and 1.81 ns at slow, 0 C, with kicks of 1.4, 1.6 and 1.3 mV at typical, slow and fast (scratch runs of the crossing and channel configurations). The heavier comparator input, the isolation and the larger holds together, loads the shaper output, and the gain bench read 68.2, 58.9 and 78.1 mV/fC at typical, slow and fast in the clean-clone CI run at f745828, against 74.0, 63.3 and 85.1 before the isolation. The ENC estimate rose with it to 138.5 e- worst (typical at 70 C).
 
 Channel power after extraction
-   On the schematic the channel bench read 133.2 uW at typical. With the drawn comparator and SR latch it read 150.6 uW, over the 140 uW limit, and the comparator with its latch alone went from 27.8 to 45.4 uW in a scratch deck of the two blocks at typical. About 57 fF of wiring switches every clock cycle, most of it on evaluate, the common source, the drains and the switch gate buses. The counter's clock tree also held a bufinv_8 that the tree builder had added as a dummy load on an always-running leaf. ``-dont_use_dummy_load`` in the flow's tree settings removed it and brought the channel to 139.5 uW. Bare device strips and wider-spaced, narrower switch gate buses cut the comparator's switching wiring from 61.5 to 52.1 fF and its power to 43.0 uW.
+   On the schematic the channel bench read 133.2 uW at typical. With the drawn comparator and SR latch it read 150.6 uW, over the 140 uW limit, and the comparator with its latch alone went from 27.8 to 45.4 uW in a scratch deck of the two blocks at typical. About 57 fF of wiring switches every clock cycle, most of it on evaluate, the common source, the drains and the switch gate buses. The counter's clock tree also held a bufinv_8 that the tree builder had added as a dummy load on an always-running leaf. ``-dont_use_dummy_load`` in the flow's tree settings removed it and brought the channel to 139.5 uW. Bare device strips and wider-spaced, narrower switch gate buses cut the comparator's switching wiring from 61.5 to 52.1 fF and its power to 43.0 uW, and the channel read 137.2 uW. clkbuf_1 in place of clkbuf_2 in the counter's tree took the counter from 19.2 to 16.9 uW in a scratch deck of the routed netlist, with the slack still positive at both flow corners. With that and the 100 fF holds above, the channel read 136.2 uW (``signoff sim signoff/channel.toml channel --corner typical``, comparator and SR latch extracted).

@@ -111,27 +111,27 @@ The landed channel was reviewed by reading its netlists, benches and plots, and 
    * - The channel bench read the count only after the last pulse and after the quiet window, so a pulse counted twice and another missed would still give four counts.
      - medium
      - The count is read after each of the four pulses and must step 1, 2, 3 and 4. The bench prints count_steps_wrong, the readings that differ.
-     - Row ``count_steps`` (at most 0) from the ``channel`` bench at every corner.
+     - Row ``count_steps`` (at most 0) from the ``channel`` bench at every corner: 0 at typical, slow and fast in the clean-clone CI run at f745828, comparator and SR latch extracted.
    * - Power was 133.1 uW against 140 uW on the schematic, and the drawn comparator adds wiring capacitance on its clock nets.
      - medium
-     - The power row is judged with the extracted comparator and SR latch in the channel. The figure before and after extraction is in the design notes.
-     - Locked row ``power`` from the ``channel`` bench.
+     - The power row is judged with the extracted comparator and SR latch in the channel. Extraction first took the channel from 133.2 to 150.6 uW. A counter clock tree without dummy loads and with clkbuf_1 buffers, bare device strips in the comparator and spaced switch gate buses brought it to 136.2 uW (design notes, "Channel power after extraction").
+     - Locked row ``power`` from the ``channel`` bench: 136.2 uW in the CI run at f745828.
    * - The yield is stated at 0 and 70 C, but the offset row ran at 0 C only.
      - medium
      - The same offset bench runs at 70 C too.
-     - Row ``offset_both_temps`` (sigma at most 5 mV, 40 samples, slow, 0 and 70 C).
+     - Row ``offset_both_temps`` (sigma at most 5 mV, 40 samples, slow, 0 and 70 C): 2.11 and 2.34 mV in the CI run at f745828, comparator extracted.
    * - Nothing measured the shaper baseline spread, on which the yield depends (4 mV in the budget).
      - medium
      - A ``baseline`` bench prints the shaper output baseline of one mismatch sample, schematic CSA and shaper with the comparator clocking as load, read 0.2 ns before five rising edges and averaged.
-     - Row ``baseline_spread`` (sigma at most 4 mV, 40 samples, slow, 0 and 70 C).
+     - Row ``baseline_spread`` (sigma at most 4 mV, 40 samples, slow, 0 and 70 C): 3.36 and 3.31 mV in the CI run at f745828.
    * - The kick row looked only at the 1 ns after a rising edge. At the closing of the track switches, after the falling edge, a copy of the offset bench read 9.5, 8.7 and 8.7 mV on inp at typical, slow and fast.
      - medium
      - Two causes were found in scratch runs of the offset deck. The switches closed while the pair's common source and drains were still rising, with each held input still about 0.1 V below its source. Delaying the closing until the common source was up removed that part, but the switch and dummy gate edges still missed each other by 50 to 120 ps and left a 100 ps spike of about 9 mV at every corner, whatever delay element drove the dummies. Each input now reaches its switch and dummy through 20 kOhm into a 50 fF MIM capacitor, which keeps both parts off the pins.
-     - Row ``kick``, now the largest excursion of inn or inp over the whole clock period of the decision, both edges, at the threshold level, every corner.
+     - Row ``kick``, now the largest excursion of inn or inp over the whole clock period of the decision, both edges, at the threshold level, every corner: 1.37, 1.58 and 1.27 mV at typical, slow and fast in the CI run at f745828, comparator extracted.
    * - Offset and delay were measured with both inputs at the quiet baseline, while every real decision is made at the threshold, half a 1 fC peak lower, where the PMOS track switches and the pair run at less current.
      - medium
      - Both benches first measure the sample's own baseline and 1 fC peak, then lower vref by half the peak, so that both inputs sit at the threshold level. The sample's peak stands in for the nominal one, because a mismatch sample cannot switch its mismatch off: ``alterparam MC_MM_SWITCH=0`` moved the shaper baseline 1.3 mV from the sample but left it 2.4 mV away from the nominal circuit (scratch operating points at slow).
-     - Rows ``offset``, ``offset_both_temps``, ``delay``, ``delay_decision`` and ``kick``.
+     - Rows ``offset``, ``offset_both_temps``, ``delay``, ``delay_decision`` and ``kick``. At slow the delay reads 1.81 ns at 0 C and 1.65 ns at 70 C in the CI run at f745828, comparator extracted.
    * - The shaper output overshoots by about 30 mV after each 1 fC pulse, 40 % of the 74 mV peak at typical, because the reset (a 22 nA tail) discharges Cf within the shaper's peaking time. The fast reset also costs peak height against an ideal CR-RC.
      - low
      - No change yet. The overshoot stays above the baseline, away from the threshold, so it cannot make a hit. It is one of the levers of the ENC stretch goal.

@@ -8,39 +8,59 @@ jorphotonchannel is one pixel channel of a photon-counting X-ray readout chip fo
                  ^ib_fb   ^vref
 ```
 
-The analog blocks are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, one block a file in `circuits/`. The counter is synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim and also run on transistors as its routed kit-cell netlist. The comparator's preamplifier alone sets gain, noise and offset and a separate cross-coupled latch regenerates, sized for offset at 1.6 V, slow process and 0 C.
+The analog blocks are hand-written SPICE subcircuits on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, one block a file in `circuits/`. The counter is synthesisable SystemVerilog in `rtl/`, co-simulated in ngspice through d_cosim and also run on transistors as its routed kit-cell netlist. The comparator's preamplifier alone sets gain, noise and offset and a separate cross-coupled latch regenerates, sized for offset at 1.6 V, slow process and 0 C. Each comparator input reaches its PMOS track switch through 20 kOhm into 50 fF, which keeps the switch and dummy charge off the shared threshold line, and is held on about 100 fF while the preamplifier evaluates.
+
+The comparator and the SR latch are drawn in Magic, each by one script in `layout/` that places the kit's device generators and draws the wires. The preamplifier pair is a common-centroid cross-quad with dummies at both row ends, the latch inputs are a cross-quad too, and the two halves of the comparator mirror about the pair's axis, with the switch gate lines shielded from the held inputs. Every channel bench that uses these blocks simulates them as their extracted layouts (capacitance only), and the CSA and shaper as schematics.
+
+| Comparator | SR latch |
+|---|---|
+| ![Comparator layout](doc/comparator_layout.png) | ![SR latch layout](doc/sr_latch_layout.png) |
+
+Both pictures are drawn by `doc/plot_layout.py` from the GDS that `make layout` builds.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by the command in the last column with `signoff sim signoff/channel.toml BENCH --corner C`. The model and yield rows are not built yet and stand in `signoff/pending`. The row table that `signoff run` prints at the end of `.ci/run` is the sign-off record.
+Every figure below comes from the sign-off run of the clean-clone CI run at f745828 on 2026-12-25 (`signoff run signoff/channel.toml` and `signoff run signoff/comparator.toml`, whole). In the channel's rows the comparator and SR latch are simulated as their extracted layouts and the CSA and shaper as schematics, so the source column says which blocks were extracted. Signoff marks every row of such a mixed bench "on the schematic", because the CSA and shaper are not drawn yet. The counts, quiet window and power also run the counter's routed kit-cell netlist. The model and yield rows are not built yet and stand in `signoff/pending`.
 
-| Row | Limit | Typical | Slow | Fast | Bench |
+| Row | Limit | Typical | Slow | Fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Pulse counts, four 1 fC pulses | 4 | 4 | 4 | 4 | comparator and latch extracted | channel |
+| Counts in a 400 ns quiet window | 0 | 0 | 0 | 0 | comparator and latch extracted | channel |
+| Count readings off 1, 2, 3, 4 after each pulse | 0 | 0 | 0 | 0 | comparator and latch extracted | channel |
+| Power at 1.8 V, 27 C, 100 MHz | at most 140 uW | 136.2 | | | comparator and latch extracted | channel |
+| Conversion gain | 50 to 110 mV/fC | 68.2 | 58.9 | 78.1 | comparator and latch extracted as load | gain |
+| ENC at 0 C / 70 C, .noise estimate | at most 150 e- (stretch 100) | 123 / 138.5 | 123 / 137 | 120 / 137 | comparator and latch extracted as load | noise |
+| CSA phase margin | at least 45 deg | 86.3 | 77.9 | 101.3 | comparator extracted as load | stability |
+| Shaper phase margin | at least 45 deg | 103.1 | 104.0 | 100.9 | comparator extracted as load | stability |
+| Comparator offset sigma at the threshold level, 40 samples, 0 C | at most 5 mV (stretch 3) | | 2.11 | | comparator and latch extracted | offset |
+| Comparator offset sigma, 40 samples, 70 C | at most 5 mV | | 2.34 | | comparator and latch extracted | offset |
+| Comparator delay at 5 mV at the threshold level, 0 C / 70 C, worse polarity | at most 2.5 ns | | 1.81 / 1.65 | | comparator and latch extracted | delay |
+| Wrong comparator decisions at +5 and -5 mV | 0 | 0 | 0 | 0 | comparator and latch extracted | delay |
+| Kickback on inn and inp over the decision period, both edges | at most 5 mV | 1.37 | 1.58 | 1.27 | comparator and latch extracted | offset |
+| Shaper baseline sigma, 40 samples, 0 C / 70 C | at most 4 mV | | 3.36 / 3.31 | | comparator and latch extracted as load | baseline |
+| Baseline shift after twenty 1 fC pulses | at most 5 mV | 0.07 | 2.78 | 0.68 | comparator and latch extracted as load | recovery |
+| 4 fC gain against 1 fC gain | at most 10 % | 2.57 | 5.57 | 0.52 | comparator and latch extracted as load | recovery |
+| Hits of a 1 fC pulse 500 ns after 4 fC | at least 1 | 8 | 8 | 7 | comparator and latch extracted | recovery |
+| Counter bench failures | 0 | 0 | | | RTL, Icarus | counter |
+| Unknown outputs after reset | 0 | 0 | | | RTL, Icarus | reset |
+| Routing and antenna violations | 0 | 0 | | | stock flow | flow |
+| Setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | | 2.53 / 0.42 | | stock flow | flow |
+| Setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | | | 4.99 / 0.18 | stock flow | flow |
+
+The drawn blocks on their own, from `signoff/comparator.toml` (DRC zero errors and LVS matched for both):
+
+| Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| Pulse counts, four 1 fC pulses | 4 | 4 | 4 | 4 | channel |
-| Counts in a 400 ns quiet window | 0 | 0 | 0 | 0 | channel |
-| Power at 1.8 V, 27 C, 100 MHz | at most 140 uW | 133.1 | | | channel |
-| Conversion gain | 50 to 110 mV/fC | 74.0 | 63.3 | 85.1 | gain |
-| ENC at 0 C / 70 C, .noise estimate | at most 150 e- (stretch 100) | 117 / 132 | 118 / 131 | 114 / 131 | noise |
-| CSA phase margin | at least 45 deg | 86.1 | 77.8 | 100.9 | stability |
-| Shaper phase margin | at least 45 deg | 99.6 | 99.9 | 98.3 | stability |
-| Comparator offset sigma, 40 samples | at most 5 mV (stretch 3) | | 1.83 | | offset |
-| Comparator delay at 5 mV, 0 C / 70 C, worse polarity | at most 2.5 ns | | 1.25 / 1.15 | | delay |
-| Wrong comparator decisions at +5 and -5 mV | 0 | 0 | 0 | 0 | delay |
-| Kickback on inn and inp | at most 5 mV | 2.23 | 2.22 | 3.67 | offset |
-| Baseline shift after twenty 1 fC pulses | at most 5 mV | 0.69 | 3.55 | 0.45 | recovery |
-| 4 fC gain against 1 fC gain | at most 10 % | 0.71 | 3.42 | 0.07 | recovery |
-| Hits of a 1 fC pulse 500 ns after 4 fC | at least 1 | 7 | 8 | 8 | recovery |
-| Counter bench failures (RTL, Icarus) | 0 | 0 | | | counter |
-| Unknown outputs after reset (RTL, Icarus) | 0 | 0 | | | reset |
-| Routing and antenna violations (stock flow) | 0 | 0 | | | flow |
-| Setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | | 2.80 / 0.21 | | flow |
-| Setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | | | 5.67 / 0.12 | flow |
+| Comparator delay at 5 mV, inputs behind matched 10 kOhm and 100 fF, 0 C / 70 C | at most 2.5 ns | 1.40 / 1.28 | 1.94 / 1.71 | 1.13 / 1.05 | extracted |
+| SR latch set or reset delay into a kit flip-flop, 0 C / 70 C | at most 0.5 ns | 0.25 / 0.24 | 0.38 / 0.36 | 0.19 / 0.19 | extracted |
+| Comparator area | | 798 um2 (22.22 by 35.92 um) | | | layout |
+| SR latch area | | 33.1 um2 (6.85 by 4.84 um) | | | layout |
 
-The channel bench prints 108.6 uW at the slow corner (1.6 V, 0 C) and 155.0 uW at the fast corner (1.95 V, 70 C), which no row limits: the power row is stated at 1.8 V and 27 C.
+The channel bench prints 111.0 uW at ss, 1.6 V, 0 C with low passives and 158.9 uW at ff, 1.95 V, 70 C with high passives (runs/crossings.md), which no row limits: the power row is stated at 1.8 V and 27 C. Every bench was also run once at the three crossing corners of `runs/crossings.toml`, and every row is met there (runs/crossings.md).
 
 ![Whole channel at typical](doc/channel_typical.png)
 
-The whole channel at typical on the schematic (`signoff sim signoff/channel.toml channel --corner typical`, plotted by `doc/plot_channel.py` from the waveforms that the bench writes into its run folder). The first pulse, while the shutter is closed, calibrates the threshold; the four 1 fC pulses that follow each give one count, and the 400 ns quiet window after them, from 2.5 to 2.9 us of the bench (the plan's 2.1 to 2.5 us, moved 400 ns later by the calibration pulse), gives none. The faint traces are the raw waveforms with the comparator's kickback on each clock edge; the solid ones are read 0.2 ns before each rising edge, as the bench reads them.
+The whole channel at typical with the comparator and SR latch extracted (`signoff sim signoff/channel.toml channel --corner typical` on 2036b03, plotted by `doc/plot_channel.py` from the waveforms that the bench writes into its run folder). The first pulse, while the shutter is closed, calibrates the threshold; the four 1 fC pulses that follow each give one count, and the 400 ns quiet window after them, from 2.5 to 2.9 us of the bench (the plan's 2.1 to 2.5 us, moved 400 ns later by the calibration pulse), gives none. The faint traces are the raw waveforms with the comparator's kickback on each clock edge; the solid ones are read 0.2 ns before each rising edge, as the bench reads them.
 
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V, 0 C, resistors and capacitors high) and fast (ff, 1.95 V, 70 C, resistors and capacitors low). ENC is the rms output noise from .noise over 1 kHz to 1 GHz divided by the peak output for one electron. ngspice has no periodic noise analysis, so it is an estimate. The logic figures come from Icarus on the RTL and from the stock OpenROAD flow, not from a schematic.
 
@@ -53,7 +73,7 @@ make all && signoff sim signoff/channel.toml channel --corner typical
 make test
 ```
 
-The first command builds the counter's co-simulation library, its synthesised and routed netlists, and runs the whole channel on transistors at typical. It prints the calibration peak, the threshold, pulse_counts, quiet_counts, the count of the kit-cell copy of the counter and power_uw. The bench took 8.6 minutes at typical on 2026-12-25, after about a minute of building. The second runs the counter's self-checking bench, its reset test and the unit tests.
+The first command builds the comparator and SR latch layouts, the counter's co-simulation library and its synthesised and routed netlists, and runs the whole channel at typical with both drawn blocks extracted. It prints the calibration peak, the threshold, pulse_counts, quiet_counts, count_steps_wrong, the count of the kit-cell copy of the counter and power_uw. The bench takes about 9 minutes at typical, after about a minute of building. The second runs the counter's self-checking bench, its reset test and the unit tests. `make crossings` runs every bench once at the crossing corners of `runs/crossings.toml`, recorded in `runs/crossings.md`.
 
 ## Tools
 
@@ -64,8 +84,11 @@ The first command builds the counter's co-simulation library, its synthesised an
 | Icarus Verilog 13 | the counter's co-simulation, bench and reset test |
 | Yosys with read_slang | synthesis of the counter to sky130_fd_sc_hd |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) | the stock flow of the counter, platform sky130hd |
+| Magic | the comparator and SR latch layouts, from `layout/*.tcl` |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout pictures, outside CI |
 | SKY130A PDK (`$PDK_ROOT`) | device models and standard cells |
 | Python 3.11 with pytest | the netlist converter and its tests |
+| matplotlib and NumPy | the channel plot, outside CI |
 
 `.ci/run` checks for these, installs the system packages and the Python packages it uses, builds everything from source, runs `make test`, then `signoff run` on each configuration in `signoff/`, whole, and prints `signoff/pending`.
 
@@ -80,22 +103,26 @@ The first command builds the counter's co-simulation library, its synthesised an
 | Detector | 150 fF, the charge as a current pulse of 5 ns that sinks from the input |
 | rst_n, shutter | 200 ps edges behind 500 Ohm |
 
-The channel bench measures its own threshold. A first 1 fC pulse, while the shutter is still closed, gives the baseline and the peak of the nominal circuit, read 0.2 ns before rising clock edges where the comparator's kickback has settled. The transient then pauses, vth is set to the baseline less half the peak, and the same transient resumes. Four 1 fC pulses 500 ns apart follow, each 2.5 ns further into the clock period, and the counts are read at 2.5 us and 2.9 us. Power is vdd times the mean supply current from 2.5 to 2.9 us, with the clock running and the routed counter, its clock tree and its wire loads on the same supply.
+The channel bench measures its own threshold. A first 1 fC pulse, while the shutter is still closed, gives the baseline and the peak of the nominal circuit, read 0.2 ns before rising clock edges where the comparator's kickback has settled. The transient then pauses, vth is set to the baseline less half the peak, and the same transient resumes. Four 1 fC pulses 500 ns apart follow, each 2.5 ns further into the clock period. The count is read after each of them (1.1, 1.6, 2.1 and 2.5 us), where it must step 1, 2, 3 and 4, and again at 2.9 us, after the quiet window. Power is vdd times the mean supply current from 2.5 to 2.9 us, with the clock running and the routed counter, its clock tree and its wire loads on the same supply.
+
+The offset and delay benches first measure the shaper's baseline and 1 fC peak of the same sample, then lower vref by half the peak, so that both comparator inputs sit at the threshold level where real decisions are made. The sample's own peak stands in for the nominal one, because a mismatch sample cannot switch its mismatch off. The baseline bench reads the quiet shaper output of one mismatch sample, with the comparator clocking as its load.
 
 ## Folders
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one hand-written subcircuit a file, and the parents csa, shaper and channel |
+| layout/ | the Magic scripts that draw the comparator and the SR latch |
 | benches/ | plain ngspice decks, one figure group a deck |
 | rtl/ | the counter, its d_cosim wrapper, the synthesis script and the netlist converter |
 | flow/ | the stock flow's configuration, constraints, run and report scripts |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| signoff/ | the channel's sign-off configuration, the copy of the locked limits, the drawn blocks' configuration and the pending list |
+| runs/ | the crossing configuration and its recorded runs |
 | tests/ | the counter's bench and reset test, unit tests, tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the design notes and the design review table |
+| doc/ | the design notes, the design review table, and the plots with the scripts that draw them |
 
 ## Status
 
-What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. The comparator and SR latch are not drawn yet, the Python model and the yield command are not built, and the datasheet is not written.
+What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. The Python model and the yield command are not built, the stretch ENC is missed with no attempt at it recorded yet, and the datasheet is not written.
 
-CI time: 682 s, for one run of `.ci/run` on a clean clone of main at 8d00c64 on 2026-12-25 (SIGNOFF OPEN, exit 0), with `nproc` reporting 8 on a machine documented as 2 cores; the sign-off phase took 582 s for the rows and 41 s for the planted faults.
+CI time: 564 s, for one run of `.ci/run` on a clean clone of main at f745828 on 2026-12-25 with an empty HOME (channel SIGNOFF OPEN, comparator SIGNOFF PASS, exit 0), with `nproc` reporting 8. The channel's rows took 457 s and its planted faults 44 s.
