@@ -29,7 +29,7 @@ xdelay_p track_dummy vss track vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.121
 
 * INPUT ISOLATION
 * The switch and dummy edges never line up to better than about 50 ps, and each leaves a 100 ps spike of up to 10 mV on a bare input.
-* 20 kOhm into 50 fF, 1 ns, keeps those spikes off the pins while the held input still settles within the track phase.
+* 20 kOhm into 50 fF, 1 ns, keeps those spikes off the pins. The track is slower for it: at slow the held input reaches about 88 % of a 1 fC peak.
 xisolate_rp inp local_p vss sky130_fd_pr__res_high_po w=0.35 l=20
 xisolate_rn inn local_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 xisolate_cp local_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -38,7 +38,7 @@ xisolate_cn local_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * INPUT TRACK SWITCHES
 * The pair draws several fC of channel charge as it turns on, far more than the 0.5 fC that 100 fF may take for 5 mV of kickback.
 * The inputs are therefore held on their own capacitors while the pair evaluates.
-* PMOS only, with the well on the input. At 1.6 V an NMOS or a PMOS with its well on vdd barely conducts at 0.9 V, and the held input then lags by tens of mV.
+* PMOS only, with the well on the local input node. At 1.6 V an NMOS or a PMOS with its well on vdd barely conducts at 0.9 V, and the held input then lags by tens of mV.
 xswitch_p hold_p trackb local_p local_p sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswitch_n hold_n trackb local_n local_n sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Dummies on the input side take back the charge that each switch releases there as it opens. Sized by simulation, 0.75 of the switch.
