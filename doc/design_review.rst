@@ -17,7 +17,7 @@ First review
    * - A single subthreshold PMOS from out to in cannot be biased at the CSA input level, and its reset current grows about ninefold per 100 mV of output, so 4 fC is compressed by about 40 % and the output walks up at nA rates.
      - high
      - Krummenacher reset: a subthreshold PMOS pair with its tail from ifb and its well on the common source, one gate on out and one on a reference made inside the CSA. The return current is bounded by the tail.
-     - ``recovery`` bench at every corner: rows ``baseline_shift`` (at most 5 mV) and ``linearity_4fc`` (at most 10 %). The slow-cold and fast-hot crossing runs are pending.
+     - ``recovery`` bench at every corner: rows ``baseline_shift`` (at most 5 mV) and ``linearity_4fc`` (at most 10 %). The recovery bench was also run at slow transistors with low passives and at fast ones with high passives, at 1.6 and 1.95 V (runs/crossings.md).
    * - Noise on the slow falling tail makes the held decision chatter near the threshold, about 2e-4 double counts per event at slow with correlated noise.
      - high
      - hit_counter counts a rising edge of the sampled hit only after three consecutive low samples.
