@@ -93,10 +93,12 @@ reset
 tran 20p 31n
 let quiet = -1
 meas tran quiet find v(shaper_out) at=29.9n
+* A failed reading voids the run: no figure is printed.
+let reading_failures = $calibration_failures
 if quiet < 0
-  let wrong_decisions = wrong_decisions + 1
+  let reading_failures = reading_failures + 1
 end
-let wrong_decisions = wrong_decisions + $calibration_failures
+set reading_failures = "$&reading_failures"
 let vth_hit = quiet + 0.005
 let vth_miss = quiet - 0.005
 set vth_hit_value = $&vth_hit
@@ -123,7 +125,9 @@ if held_hit <= 0
 end
 meas tran decision_hit when margin_hit=0 rise=last from=$&clock_hit to=$&end_hit
 let delay_ns = (decision_hit - clock_hit)*1e9
-print delay_ns
+if $reading_failures = 0
+  print delay_ns
+end
 
 * MISS, OUTN EXPECTED
 alterparam vth = $vth_miss_value
@@ -143,8 +147,12 @@ if held_miss <= 0
 end
 meas tran decision_miss when margin_miss=0 rise=last from=$&clock_miss to=$&end_miss
 let delay_ns = (decision_miss - clock_miss)*1e9
-print delay_ns
+if $reading_failures = 0
+  print delay_ns
+end
 
-print wrong_decisions
+if $reading_failures = 0
+  print wrong_decisions
+end
 .endc
 .end
