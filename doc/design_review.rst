@@ -41,7 +41,7 @@ First review
    * - The offset budget ignored the latch, whose minimum-size PMOS inputs add 6.3 mV at the input.
      - medium
      - A latch line of 3 mV in the budget, PMOS latch inputs of at least 0.3 um2 and a preamplifier gain above 5.
-     - Locked row ``offset`` at slow, 0 C, 40 samples (schematic until the comparator is drawn).
+     - Locked row ``offset`` at slow, 0 C, 40 samples with the comparator extracted: 2.11 mV in the clean-clone CI run at f745828.
    * - The power row left out the counter, which draws nothing from vdd inside d_cosim.
      - medium
      - The channel bench runs the counter's kit-cell netlist on transistors beside the co-simulated copy, from the same supply.

@@ -125,4 +125,4 @@ The offset and delay benches first measure the shaper's baseline and 1 fC peak o
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints. The Python model and the yield command are not built, the stretch ENC is missed with no attempt at it recorded yet, and the datasheet is not written.
 
-CI time: 564 s, for one run of `.ci/run` on a clean clone of main at f745828 on 2026-12-25 with an empty HOME (channel SIGNOFF OPEN, comparator SIGNOFF PASS, exit 0), with `nproc` reporting 8. The channel's rows took 457 s and its planted faults 44 s.
+CI time: 519 s, for one run of `.ci/run` on a clean clone of main at 2e7a0e9 on 2026-12-25 with an empty HOME (channel SIGNOFF OPEN, comparator SIGNOFF PASS, exit 0), with `nproc` reporting 8. The channel's rows took 412 s and its planted faults 47 s. Its figures equal those of the run at f745828 quoted above, to the last printed digit.
