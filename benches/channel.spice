@@ -2,15 +2,25 @@ whole channel on transistors, four 1 fC pulses and a quiet window, counter co-si
 .include ../circuits/channel.spice
 .include ../build/hit_counter_final.spice
 
-* SUPPLY AND BIAS
-* Every bias current is drawn from vdd, so the power figure counts it.
+* SUPPLY
+* One zero-volt source a block, each fed from vdd, so that power_uw counts everything and each block's
+* share can be read alone.
 Vdd vdd 0 {vdd}
-Ibcsa vdd ib_csa DC 2u
-Rbcsa vdd ib_csa 10Meg
-Ibfb vdd ib_fb DC 2u
-Rbfb vdd ib_fb 10Meg
-Ibsh vdd ib_sh DC 2u
-Rbsh vdd ib_sh 10Meg
+Vsupply_bias vdd vdd_bias 0
+Vsupply_amp vdd vdd_amp 0
+Vsupply_reset vdd vdd_reset 0
+Vsupply_shaper vdd vdd_shaper 0
+Vsupply_comparator vdd vdd_comparator 0
+Vsupply_latch vdd vdd_latch 0
+Vsupply_logic vdd vdd_logic 0
+
+* BIAS
+Ibcsa vdd_bias ib_csa DC 2u
+Rbcsa vdd_bias ib_csa 10Meg
+Ibfb vdd_bias ib_fb DC 2u
+Rbfb vdd_bias ib_fb 10Meg
+Ibsh vdd_bias ib_sh DC 2u
+Rbsh vdd_bias ib_sh 10Meg
 Vref vref_src 0 0.9
 Rvref vref_src vref 1k
 Cvref vref 0 1p
@@ -40,12 +50,12 @@ Iq3 in 0 PULSE(0 200n 1605.3n 1n 1n 4n 1)
 Iq4 in 0 PULSE(0 200n 2107.8n 1n 1n 4n 1)
 
 * CHANNEL
-xchannel in clk ib_csa ib_fb ib_sh vref vth hit vdd 0 channel
+xchannel in clk ib_csa ib_fb ib_sh vref vth hit vdd_amp vdd_reset vdd_shaper vdd_comparator vdd_latch 0 channel
 
 * COUNTER ON KIT CELLS
 * The routed netlist, clock tree included, runs from the same supply, so its power is counted.
 xcells clk rst_n shutter hit cell_11 cell_10 cell_9 cell_8 cell_7 cell_6 cell_5 cell_4 cell_3 cell_2 cell_1 cell_0
-+ vdd 0 hit_counter_final
++ vdd_logic 0 hit_counter_final
 
 * COUNTER IN CO-SIMULATION
 * XSPICE bridges and d_cosim default to 1 ns of delay, so each is given its own.
@@ -60,6 +70,7 @@ abridge_out [count_d11 count_d10 count_d9 count_d8 count_d7 count_d6 count_d5 co
 + [count_11 count_10 count_9 count_8 count_7 count_6 count_5 count_4 count_3 count_2 count_1 count_0] to_analog
 
 .save v(xchannel.shaper_out) v(vth) v(hit) v(vdd) i(vdd)
++ i(vsupply_bias) i(vsupply_amp) i(vsupply_reset) i(vsupply_shaper) i(vsupply_comparator) i(vsupply_latch) i(vsupply_logic)
 + v(count_0) v(count_1) v(count_2) v(count_3) v(count_4) v(count_5)
 + v(count_6) v(count_7) v(count_8) v(count_9) v(count_10) v(count_11)
 + v(cell_0) v(cell_1) v(cell_2) v(cell_3) v(cell_4) v(cell_5)
@@ -162,6 +173,20 @@ if supply_current >= 0 or supply_voltage <= 0
 end
 let power_uw = -supply_current*supply_voltage*1e6
 
+* POWER OF EACH BLOCK
+* The bias ports' own currents are counted under bias, so each block's figure is what it draws beyond them.
+* The comparator decides once a clock period, so its energy per decision is its power over 100 MHz.
+set blocks = ( bias amp reset shaper comparator latch logic )
+foreach block $blocks
+  let block_current = -1
+  meas tran block_current avg i(vsupply_$block) from=2.5u to=2.9u
+  if block_current < 0
+    let failures = failures + 1
+  end
+  let power_{$block}_uw = block_current*supply_voltage*1e6
+end
+let comparator_energy_fj = power_comparator_uw*1e-6/100e6*1e15
+
 * FIGURES
 echo "failed readings: $&failures"
 if failures = 0
@@ -170,6 +195,11 @@ if failures = 0
   echo "count_steps_wrong = $&count_steps_wrong"
   echo "kit_cell_counts = $&cell_counts"
   echo "power_uw = $&power_uw"
+  foreach block $blocks
+    let block_power = power_{$block}_uw
+    echo "power_{$block}_uw = $&block_power"
+  end
+  echo "comparator_energy_fj = $&comparator_energy_fj"
 end
 
 * WAVEFORMS

@@ -28,7 +28,7 @@ Iq2 in 0 PULSE(0 200n 802.8n 1n 1n 4n 1)
 Iq3 in 0 PULSE(0 200n 1405.3n 1n 1n 4n 1)
 Iq4 in 0 PULSE(0 200n 2007.8n 1n 1n 4n 1)
 
-xchannel in clk ib_csa ib_fb ib_sh vref vth hit vdd 0 channel
+xchannel in clk ib_csa ib_fb ib_sh vref vth hit vdd vdd vdd vdd vdd 0 channel
 
 .save v(xchannel.shaper_out)
 .control

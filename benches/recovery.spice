@@ -29,7 +29,7 @@ Itrain in 0 PULSE(0 200n 202.8n 1n 1n 4n 500n 20)
 Ilarge in 0 PULSE(0 800n 10202.8n 1n 1n 4n 500n 2)
 Ilate in 0 PULSE(0 200n 11202.8n 1n 1n 4n 1)
 
-xchannel in clk ib_csa ib_fb ib_sh vref vth hit vdd 0 channel
+xchannel in clk ib_csa ib_fb ib_sh vref vth hit vdd vdd vdd vdd vdd 0 channel
 
 .save v(xchannel.shaper_out) v(hit) v(vdd)
 .control
