@@ -61,7 +61,7 @@ Ileak in 0 PWL(0 0
 + 9120n 15n 9220n 20n)
 
 * CHANNEL
-xchannel in clk ib_csa ib_fb ib_sh vref vth hit vdd 0 channel
+xchannel in clk ib_csa ib_fb ib_sh vref vth hit vdd vdd vdd vdd vdd 0 channel
 
 * COUNTER IN CO-SIMULATION
 * XSPICE bridges and d_cosim default to 1 ns of delay, so each is given its own.
