@@ -54,6 +54,18 @@ Comparator power
 Kickback at the closing of the track switches
    A copy of the offset bench with its window at the falling edge read 9.5, 8.7 and 8.7 mV on inp at typical, slow and fast. In a scratch offset deck at typical, each held input sat about 0.1 V below its source when the switches closed, because the pair's common source and drains were still rising and pulling the gates with them. A NOR input that held the switches open until the common source was up removed that part, but a spike of about 9 mV for 100 ps stayed at every corner, because the dummy gate edges led or lagged the switch gate edges by 50 to 120 ps. A sharpened track edge, pass-gate delays of 0.15 to 0.4 um and a plain inverter for the dummies each moved the spike between the two edges without removing it, and slower gate edges let the pair evaluate before the switches were open (up to 58 mV). Each input now reaches its switch and dummy through 20 kOhm into a 50 fF MIM capacitor, and the same scratch deck then read 1.3, 0.9 and 1.4 mV over the whole period. The common-source interlock was left out, because it gave no further gain once the inputs were isolated.
 
+Comparator at the 3 fC level
+   The second threshold sits up to three 1 fC peaks under the baseline, about 0.67 V at slow and 0.59 V at fast. The landed comparator made no decision there at any corner (three_fc bench, extracted), because its PMOS track switches barely conduct below about 0.8 V at slow. CMOS switches fixed the tracking but not the pair: lifting the common source to vdd between decisions couples the whole source swing into the held inputs through the pair's overlap capacitance, which left the pair off at 0.67 V at slow, and a floating common source let the drains' Miller charge pull the 50 fF holds down by tens of mV. Cascodes with their gates on vdd brought the delay there to 2.2 to 2.4 ns on the schematic, but the redesign as a whole was not taken (runs/comparator_redesign.md).
+
+Cascode gated by evaluate
+   A cascode between the pair and the latch, gated by evaluate, gave 0.8 ns at the 3 fC level at slow, but at fast both drains fell from 1.95 to 0.12 V within 0.1 ns as they shared charge with the pair's discharged drains. The latch then fired on the common mode and kept its previous decision, so 5 mV of either sign was decided wrong after a run of the other. The cascode gates were tied to vdd instead (scratch deck of the comparator alone at fast, 0.86 V).
+
+Comparator deciding 1 mV wrong
+   The resolution bench decided 2, 5 and 2 of 29 decisions of 1 mV wrong at typical, slow and fast on the landed comparator, and the offset bench puts the nominal circuit's offset at +1.20 and +2.27 mV at typical and slow, with no mismatch at all. Each clock period disturbs each hold by a few fC (the switch's channel charge as it opens, and the pair's gate charge where it is not returned before the switches close), and the part of it that has not settled through the isolation resistor by the next rising edge depends on the source behind the pin, the threshold network on one side and the shaper output on the other. The redesign with a floating common source, which returns its gate charge through the closed switches, decided 15 of 29 wrong. Not fixed yet; the rows resolution, delay_3fc, kick_3fc and offset_3fc stand on the pending list (runs/comparator_redesign.md).
+
+Second core drawing as much as the first
+   The drawn clock cell and core of the redesign took 466 fJ a decision for one core with the clock and 395 fJ for a second core, against 250 and 170 fJ in the power budget and 446 fJ for the landed comparator. The preamplifier's drains discharge fully at every decision and the CMOS switches double the switch drive, so the energy stayed near the landed comparator's. The clock cell also turned the tails on 366 ps before trackb had opened the PMOS switches with two cores as its load, at slow (scratch configuration with the cells extracted).
+
 Counter
 -------
 
@@ -71,6 +83,12 @@ Whole channel
 
 d_cosim does not run twice
    The channel bench first set its threshold in one transient and counted in a second, and the second read a count of 0. d_cosim with Icarus does not start again in a second analysis of the same run. The bench now pauses its single transient after the calibration pulse (``stop``), alters vth, and resumes, and the co-simulated counter then read 4 of 4 pulses (scratch at typical, and ``signoff sim signoff/channel.toml channel --corner typical``).
+
+Split of the supply by block
+   The channel parent had one vdd pin, so the channel bench could give only the total. Each block now has its own supply pin in the channel parent, and the channel bench feeds each from a zero-volt source. At typical it read 135.12 uW in total: bias ports 11.39, csa_amp 47.38, csa_feedback 0.45, shaper 14.46, comparator 44.57 (445.7 fJ a decision), SR latch 0.002 and the routed counter 16.86 uW (``signoff sim signoff/channel.toml channel --corner typical``, comparator and SR latch extracted).
+
+Leakage steps that still count
+   In the first leakage runs, 15 and 20 nA sunk from the input still gave one count and an empty quiet window, although a DC sweep of the CSA alone pins its output between 12.75 and 14.4 nA over the corners. A current past the reset's reach pins the CSA only after microseconds, and within a 1 us step the output was still drifting (57 mV in 200 ns at 15 nA, typical). Each step now also fails when the CSA output moves by more than 10 mV in the 200 ns before the pulse, about 0.2 nA into the feedback capacitor, or when the input has left its rest level. Passing steps drift by at most 4.7 mV and failing ones by at least 17 mV (``signoff sim signoff/channel.toml leakage`` at every corner).
 
 Layout
 ------
@@ -106,6 +124,9 @@ Comparator slow at the low-capacitor crossing
 
 Channel power after extraction
    On the schematic the channel bench read 133.2 uW at typical. With the drawn comparator and SR latch it read 150.6 uW, over the 140 uW limit, and the comparator with its latch alone went from 27.8 to 45.4 uW in a scratch deck of the two blocks at typical. About 57 fF of wiring switches every clock cycle, most of it on evaluate, the common source, the drains and the switch gate buses. The counter's clock tree also held a bufinv_8 that the tree builder had added as a dummy load on an always-running leaf. ``-dont_use_dummy_load`` in the flow's tree settings removed it and brought the channel to 139.5 uW. Bare device strips and wider-spaced, narrower switch gate buses cut the comparator's switching wiring from 61.5 to 52.1 fF and its power to 43.0 uW, and the channel read 137.2 uW. clkbuf_1 in place of clkbuf_2 in the counter's tree took the counter from 19.2 to 16.9 uW in a scratch deck of the routed netlist, with the slack still positive at both flow corners. With that and the 100 fF holds above, the channel read 136.2 uW (``signoff sim signoff/channel.toml channel --corner typical``, comparator and SR latch extracted).
+
+Core layout overlapping its switch columns
+   The first draw of the redesigned core gave 50 Magic DRC errors (li.3, diff/tap.3, overlapping cells), because the pair was cleared against the tail only while its 8.7 um width covered the inner switch columns. It was moved 0.44 um above the switch rings. Further DRC and LVS misses on the way were metal3 landings within 1.34 um of the capacitor plates (capm.11), 0.08 um2 dummy gate pads (met1.6), a hold net split where the trunk stopped short of the switch via, and tail sources reaching their ring only through local interconnect, each mended in the script (runs/comparator_attempts/).
 
 Model
 -----

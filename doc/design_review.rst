@@ -182,3 +182,65 @@ The model, its block decks and the yield bench were reviewed by reading them aga
      - low
      - None. The sample's own peak is used because a mismatch sample cannot switch its mismatch off for the nominal level. How far the offset moves over those few mV was not measured.
      - Not covered by a row. The nearest check is the replay of the sample with the smallest margin on the whole channel, held to the nominal threshold (runs/yield_replay.md).
+
+Review of the second phase plan
+-------------------------------
+
+The plan for power headroom, threshold trim and a second threshold was reviewed before design work against the specification, the plan, the locked limits, the built circuits and the datasheet. The first step, a comparator and a bias that make room, is under way. The bias, the split of the supply by block and the detector-current bench are built. The comparator redesign is not, and its rows stand on the pending list with three recorded attempts (runs/comparator_redesign.md). The trim, the configuration chain and the second threshold come in the later steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 14. The comparator spends about 445 fJ a decision, so two thresholds would draw about 171 uW against the 140 uW limit.
+     - high
+     - The channel bench now feeds each block from its own supply source and prints each block's power and the comparator's energy a decision. A redesign split into a clock cell and a core was drawn and extracted, but it drew 466 fJ for one core with the clock and 395 fJ for a second core (runs/comparator_redesign.md), so it was not taken. The bias references were cut instead (finding 19 below).
+     - Locked row ``power`` and project row ``power_budget`` (at most 100 uW at typical, pending) from the ``channel`` bench; ``comparator_energy`` on the pending list.
+   * - Finding 15. A trim current into one comparator would move the other threshold through the shaper's output impedance.
+     - high
+     - Not built yet. The trim DAC comes with the next step.
+     - ``trim_dac`` on the pending list.
+   * - Finding 16. The trim range and LSB were budgeted on a nominal isolation resistor.
+     - medium
+     - Not built yet, as above.
+     - ``trim_dac`` on the pending list.
+   * - Finding 17. The PMOS track switch stops conducting at the second threshold's level, so the comparator loses its drive there.
+     - high
+     - Not fixed in the landed comparator, which makes no decision at the 3 fC level at any corner. CMOS switches and cascoded pairs reached the level on the schematic in the redesign attempts, at the cost of energy and 1 mV resolution (runs/comparator_redesign.md).
+     - Project rows ``delay_3fc``, ``delay_3fc_temps``, ``kick_3fc``, ``kick_3fc_temps`` and ``offset_3fc`` from the ``three_fc`` bench, all pending.
+   * - Finding 18. A configuration chain reset by rst_n would lose the trim at every frame.
+     - medium
+     - Not built yet. The chain comes with the next step.
+     - ``pixel_config`` on the pending list.
+   * - Finding 19. Cutting the bias current could shrink the reset tail and with it the range of detector current.
+     - medium
+     - The reset tail keeps its 12.5 nA while the bias ports and the internal reference branches were cut (``bias`` below). A leakage bench steps a DC current into the input in both directions, with one 1 fC pulse and a quiet window at each step, and fails a step whose CSA output is still drifting or pinned.
+     - Project row ``leakage_sunk`` (at least 10 nA) from the ``leakage`` bench at every corner. The sourced figure is recorded in the datasheet.
+
+Review of the drawn comparator, the model and the yield
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 20. Near the threshold the slow corner decided erratically, and in a held-out run the count fell as the charge rose.
+     - high
+     - Cause found, not yet designed out. Every clock period disturbs each hold by a few fC, and the part that has not settled through the isolation resistor by the next decision depends on the source behind the pin. The nominal comparator therefore has an offset of +1.20 and +2.27 mV at typical and slow with the shaper on inn (offset bench, extracted), and decides 2, 5 and 2 of 29 decisions of 1 mV wrong at typical, slow and fast. In noise-free eight-pulse runs at slow the comparator followed the sign of its held difference at every one of 213 decisions a run, and the falling count was not reproduced (runs/comparator_redesign.md).
+     - Project row ``resolution`` from the ``resolution`` bench at every corner, pending.
+   * - Finding 21. The model's S-curve has not been checked against the transistors.
+     - medium
+     - Not built yet. It comes with the trim step.
+     - ``s_curve_transistors`` on the pending list.
+   * - Finding 22. The datasheet gives no count rate.
+     - medium
+     - Not built yet, as above.
+     - ``count_rate`` on the pending list.
