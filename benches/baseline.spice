@@ -10,12 +10,12 @@ Vclk clk_src 0 PULSE(0 {vdd} 0 200p 200p 4.8n 10n)
 Rclk clk_src clk 500
 
 * BIAS CURRENTS
-Icsa vdd ib_csa DC 2u
-Rcsa vdd ib_csa 10Meg
-Ifb vdd ib_fb DC 2u
-Rfb vdd ib_fb 10Meg
-Ish vdd ib_sh DC 2u
-Rsh vdd ib_sh 10Meg
+Icsa vdd ib_csa DC 250n
+Rcsa vdd ib_csa 80Meg
+Ifb vdd ib_fb DC 250n
+Rfb vdd ib_fb 80Meg
+Ish vdd ib_sh DC 250n
+Rsh vdd ib_sh 80Meg
 
 * REFERENCE AND THRESHOLD
 Vref vref_src 0 0.9

@@ -6,10 +6,10 @@ CSA step response at 1 fC and 4 fC, shaper input network as load
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Icsa vdd ib_csa DC 2u
-Rcsa vdd ib_csa 10Meg
-Ifb vdd ib_fb DC 2u
-Rfb vdd ib_fb 10Meg
+Icsa vdd ib_csa DC 250n
+Rcsa vdd ib_csa 80Meg
+Ifb vdd ib_fb DC 250n
+Rfb vdd ib_fb 80Meg
 
 * DETECTOR
 * 200 nA for 4 ns plus two 1 ns edges is 1 fC, centred 2.5 ns after the start at 100 ns.

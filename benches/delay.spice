@@ -4,7 +4,7 @@ Comparator delay at 5 mV of either sign at the threshold level, shaper output on
 .include ../circuits/comparator.spice
 .include ../circuits/sr_latch.spice
 
-.param ib_csa=2u ib_fb=2u ib_sh=2u
+.param ib_csa=250n ib_fb=250n ib_sh=250n
 .param vth=0.86
 .param vref_level=0.9 charge_current=200n
 
@@ -15,11 +15,11 @@ Rclk clk_src clk 500
 
 * BIAS CURRENTS
 Icsa vdd ib_csa DC {ib_csa}
-Rcsa vdd ib_csa 10Meg
+Rcsa vdd ib_csa 80Meg
 Ifb vdd ib_fb DC {ib_fb}
-Rfb vdd ib_fb 10Meg
+Rfb vdd ib_fb 80Meg
 Ish vdd ib_sh DC {ib_sh}
-Rsh vdd ib_sh 10Meg
+Rsh vdd ib_sh 80Meg
 
 * REFERENCE
 Vref vref_src 0 {vref_level}

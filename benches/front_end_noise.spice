@@ -6,12 +6,12 @@ Output noise spectrum of the CSA and shaper, comparator and SR latch as load
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Icsa vdd ib_csa DC 2u
-Rcsa vdd ib_csa 10Meg
-Ifb vdd ib_fb DC 2u
-Rfb vdd ib_fb 10Meg
-Ish vdd ib_sh DC 2u
-Rsh vdd ib_sh 10Meg
+Icsa vdd ib_csa DC 250n
+Rcsa vdd ib_csa 80Meg
+Ifb vdd ib_fb DC 250n
+Rfb vdd ib_fb 80Meg
+Ish vdd ib_sh DC 250n
+Rsh vdd ib_sh 80Meg
 Vref vref_src 0 0.9
 Rvref vref_src vref 1k
 Cvref vref 0 1p

@@ -5,8 +5,8 @@ Shaper response from its input, comparator and SR latch as load
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ish vdd ib_sh DC 2u
-Rsh vdd ib_sh 10Meg
+Ish vdd ib_sh DC 250n
+Rsh vdd ib_sh 80Meg
 Vref vref_src 0 0.9
 Rvref vref_src vref 1k
 Cvref vref 0 1p

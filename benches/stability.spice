@@ -7,12 +7,12 @@ front end loop stability
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibcsa vdd ib_csa DC 2u
-Rbcsa vdd ib_csa 10Meg
-Ibfb vdd ib_fb DC 2u
-Rbfb vdd ib_fb 10Meg
-Ibsh vdd ib_sh DC 2u
-Rbsh vdd ib_sh 10Meg
+Ibcsa vdd ib_csa DC 250n
+Rbcsa vdd ib_csa 80Meg
+Ibfb vdd ib_fb DC 250n
+Rbfb vdd ib_fb 80Meg
+Ibsh vdd ib_sh DC 250n
+Rbsh vdd ib_sh 80Meg
 Vref vref_src 0 0.9
 Rvref vref_src vref 1k
 Cvref vref 0 1p
