@@ -15,12 +15,12 @@ Vsupply_latch vdd vdd_latch 0
 Vsupply_logic vdd vdd_logic 0
 
 * BIAS
-Ibcsa vdd_bias ib_csa DC 2u
-Rbcsa vdd_bias ib_csa 10Meg
-Ibfb vdd_bias ib_fb DC 2u
-Rbfb vdd_bias ib_fb 10Meg
-Ibsh vdd_bias ib_sh DC 2u
-Rbsh vdd_bias ib_sh 10Meg
+Ibcsa vdd_bias ib_csa DC 250n
+Rbcsa vdd_bias ib_csa 80Meg
+Ibfb vdd_bias ib_fb DC 250n
+Rbfb vdd_bias ib_fb 80Meg
+Ibsh vdd_bias ib_sh DC 250n
+Rbsh vdd_bias ib_sh 80Meg
 Vref vref_src 0 0.9
 Rvref vref_src vref 1k
 Cvref vref 0 1p

@@ -4,7 +4,7 @@ Comparator at the level of 3 fC: delay at 5 mV, kickback and offset, inputs behi
 .include ../circuits/comparator.spice
 .include ../circuits/sr_latch.spice
 
-.param ib_csa=2u ib_fb=2u ib_sh=2u
+.param ib_csa=250n ib_fb=250n ib_sh=250n
 .param level=0.6 step=0.005 ramp=0
 
 * SUPPLY AND CLOCK
@@ -14,11 +14,11 @@ Rclk clk_src clk 500
 
 * BIAS CURRENTS
 Icsa vdd ib_csa DC {ib_csa}
-Rcsa vdd ib_csa 10Meg
+Rcsa vdd ib_csa 80Meg
 Ifb vdd ib_fb DC {ib_fb}
-Rfb vdd ib_fb 10Meg
+Rfb vdd ib_fb 80Meg
 Ish vdd ib_sh DC {ib_sh}
-Rsh vdd ib_sh 10Meg
+Rsh vdd ib_sh 80Meg
 
 * FRONT END
 * Gives the baseline and the 1 fC peak of this sample, with a comparator clocking as its load.
