@@ -63,7 +63,7 @@ xm1 fold in vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58
 * FOLDED CASCODE
 * Ten units give 22.5 uA, of which 20.5 uA go to the input device.
 * The 4 um length lowers their transconductance and so their share of the noise. At slow, 1.6 V they keep about
-* 0.1 V of drain-source voltage above saturation.
+* 0.08 V of drain-source voltage above saturation.
 xm2_0 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2_1 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2_2 fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
