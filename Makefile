@@ -54,7 +54,7 @@ build/layout/%.gds: layout/%.tcl
 # CROSSINGS
 # Every bench once, nominal, at the crossing corners of runs/crossings.toml; recorded in runs/crossings.md.
 CROSSINGS = slow_low fast_high_low_supply fast_high
-CROSSING_BENCHES = gain noise stability recovery offset delay baseline channel
+CROSSING_BENCHES = gain noise stability recovery offset delay baseline resolution leakage channel
 
 crossings: all
 	@mkdir -p build/crossings
