@@ -199,7 +199,7 @@ The plan for power headroom, threshold trim and a second threshold was reviewed 
    * - Finding 14. The comparator spends about 445 fJ a decision, so two thresholds would draw about 171 uW against the 140 uW limit.
      - high
      - The channel bench now feeds each block from its own supply source and prints each block's power and the comparator's energy a decision. A redesign split into a clock cell and a core was drawn and extracted, but it drew 466 fJ for one core with the clock and 395 fJ for a second core (runs/comparator_redesign.md), so it was not taken. The bias references were cut instead (finding 19 below).
-     - Locked row ``power`` and project row ``power_budget`` (at most 100 uW at typical, pending) from the ``channel`` bench; ``comparator_energy`` on the pending list.
+     - Locked row ``power`` and project row ``power_budget`` (at most 100 uW at typical, pending at 115.47 uW in the CI run at d02343f) from the ``channel`` bench; ``comparator_energy`` on the pending list.
    * - Finding 15. A trim current into one comparator would move the other threshold through the shaper's output impedance.
      - high
      - Not built yet. The trim DAC comes with the next step.
@@ -211,15 +211,15 @@ The plan for power headroom, threshold trim and a second threshold was reviewed 
    * - Finding 17. The PMOS track switch stops conducting at the second threshold's level, so the comparator loses its drive there.
      - high
      - Not fixed in the landed comparator, which makes no decision at the 3 fC level at any corner. CMOS switches and cascoded pairs reached the level on the schematic in the redesign attempts, at the cost of energy and 1 mV resolution (runs/comparator_redesign.md).
-     - Project rows ``delay_3fc``, ``delay_3fc_temps``, ``kick_3fc``, ``kick_3fc_temps`` and ``offset_3fc`` from the ``three_fc`` bench, all pending.
+     - Project rows ``delay_3fc``, ``delay_3fc_temps``, ``kick_3fc`` and ``kick_3fc_temps`` from the ``three_fc`` bench, all pending. The offset row at that level (``offset_3fc``) comes with the redesigned core and is on the pending list.
    * - Finding 18. A configuration chain reset by rst_n would lose the trim at every frame.
      - medium
      - Not built yet. The chain comes with the next step.
      - ``pixel_config`` on the pending list.
    * - Finding 19. Cutting the bias current could shrink the reset tail and with it the range of detector current.
      - medium
-     - The reset tail keeps its 12.5 nA while the bias ports and the internal reference branches were cut (``bias`` below). A leakage bench steps a DC current into the input in both directions, with one 1 fC pulse and a quiet window at each step, and fails a step whose CSA output is still drifting or pinned.
-     - Project row ``leakage_sunk`` (at least 10 nA) from the ``leakage`` bench at every corner. The sourced figure is recorded in the datasheet.
+     - The reset tail keeps its 12.5 nA (within 1.5 to 3.5 % at every corner) while the three bias ports went from 2 uA to 250 nA and the CSA's reference branches became series stacks of their mirror units, which took the bias references from 18.65 to 2.45 uW at typical. The shaper tail went from 8 to 6 uA. A leakage bench steps a DC current into the input in both directions, with one 1 fC pulse and a quiet window at each step, and fails a step whose CSA output is still drifting or pinned.
+     - Project row ``leakage_sunk`` (at least 10 nA) from the ``leakage`` bench at every corner: 10 nA sunk and 2 nA sourced at typical, slow and fast in the CI run at d02343f. The sourced figure is recorded in the datasheet. Rows ``baseline_shift``, ``linearity_4fc`` and ``pileup`` hold at every corner in the same run.
 
 Review of the drawn comparator, the model and the yield
 -------------------------------------------------------

@@ -22,36 +22,46 @@ Both pictures are drawn by `doc/plot_layout.py` from the GDS that `make layout` 
 
 The datasheet, with the pin table, the operating conditions, the model, the yield and their plots, is [doc/datasheet.md](doc/datasheet.md).
 
-Every figure below comes from the sign-off run of the clean-clone CI run at e9d028a on 2026-12-25 (`signoff run signoff/channel.toml` and `signoff run signoff/comparator.toml`, whole). Every row passed there. Its fault phase failed, because the csa_cf patch no longer applied to the new feedback capacitor line. The mended patch and the whole CI run after it, with the same figures, are under Status. In the channel's rows the comparator and SR latch are simulated as their extracted layouts and the CSA and shaper as schematics, so the source column says which blocks were extracted. Signoff marks every row of such a mixed bench "on the schematic", because the CSA and shaper are not drawn yet. The counts, quiet window and power also run the counter's routed kit-cell netlist. The model rows come from the Python model fed by block simulations of the same corner.
+Every figure below comes from the sign-off run of the clean-clone CI run at d02343f on 2026-12-26 (`signoff run signoff/channel.toml` and `signoff run signoff/comparator.toml`, whole). Every row of the specification passed there. The channel's verdict was SIGNOFF OPEN, because the project rows of the second phase's comparator and power budget are not met yet and stand on the pending list (see Status), and the comparator's was SIGNOFF PASS. In the channel's rows the comparator and SR latch are simulated as their extracted layouts and the CSA and shaper as schematics, so the source column says which blocks were extracted. Signoff marks every row of such a mixed bench "on the schematic", because the CSA and shaper are not drawn yet. The counts, quiet window and power also run the counter's routed kit-cell netlist. The model rows come from the Python model fed by block simulations of the same corner.
 
 | Row | Limit | Typical | Slow | Fast | Source | Bench |
 |---|---|---|---|---|---|---|
 | Pulse counts, four 1 fC pulses | 4 | 4 | 4 | 4 | comparator and latch extracted | channel |
 | Counts in a 400 ns quiet window | 0 | 0 | 0 | 0 | comparator and latch extracted | channel |
 | Count readings off 1, 2, 3, 4 after each pulse | 0 | 0 | 0 | 0 | comparator and latch extracted | channel |
-| Power at 1.8 V, 27 C, 100 MHz | at most 140 uW | 135.11 | | | comparator and latch extracted | channel |
-| Conversion gain | 50 to 110 mV/fC | 90.0 | 76.9 | 101.8 | comparator and latch extracted as load | gain |
-| ENC at 0 C / 70 C, .noise estimate | at most 150 e- (stretch 100) | 85.9 / 93.4 | 86.0 / 95.1 | 87.3 / 91.5 | comparator and latch extracted as load | noise |
-| CSA phase margin | at least 45 deg | 101.1 | 90.9 | 124.4 | comparator extracted as load | stability |
-| Shaper phase margin | at least 45 deg | 92.8 | 94.1 | 90.8 | comparator extracted as load | stability |
-| Comparator offset sigma at the threshold level, 40 samples, 0 C | at most 5 mV (stretch 3) | | 1.92 | | comparator and latch extracted | offset |
-| Comparator offset sigma, 40 samples, 70 C | at most 5 mV | | 2.15 | | comparator and latch extracted | offset |
-| Comparator delay at 5 mV at the threshold level, 0 C / 70 C, worse polarity | at most 2.5 ns | | 1.86 / 1.68 | | comparator and latch extracted | delay |
+| Power at 1.8 V, 27 C, 100 MHz | at most 140 uW | 115.47 | | | comparator and latch extracted | channel |
+| Conversion gain | 50 to 110 mV/fC | 85.9 | 73.9 | 96.8 | comparator and latch extracted as load | gain |
+| ENC at 0 C / 70 C, .noise estimate | at most 150 e- (stretch 100) | 86.6 / 94.2 | 86.2 / 95.2 | 88.3 / 91.9 | comparator and latch extracted as load | noise |
+| CSA phase margin | at least 45 deg | 100.6 | 90.5 | 123.5 | comparator extracted as load | stability |
+| Shaper phase margin | at least 45 deg | 93.1 | 94.6 | 90.6 | comparator extracted as load | stability |
+| Comparator offset sigma at the threshold level, 40 samples, 0 C | at most 5 mV (stretch 3) | | 2.41 | | comparator and latch extracted | offset |
+| Comparator offset sigma, 40 samples, 70 C | at most 5 mV | | 2.63 | | comparator and latch extracted | offset |
+| Comparator delay at 5 mV at the threshold level, 0 C / 70 C, worse polarity | at most 2.5 ns | | 1.85 / 1.67 | | comparator and latch extracted | delay |
 | Wrong comparator decisions at +5 and -5 mV | 0 | 0 | 0 | 0 | comparator and latch extracted | delay |
-| Kickback on inn and inp over the decision period, both edges | at most 5 mV | 1.37 | 1.59 | 1.28 | comparator and latch extracted | offset |
-| Shaper baseline sigma, 40 samples, 0 C / 70 C | at most 4 mV | | 2.95 / 2.92 | | comparator and latch extracted as load | baseline |
-| Baseline shift after twenty 1 fC pulses | at most 5 mV | 0.56 | 2.76 | 1.10 | comparator and latch extracted as load | recovery |
-| 4 fC gain against 1 fC gain | at most 10 % | 3.81 | 0.15 | 6.67 | comparator and latch extracted as load | recovery |
-| Hits of a 1 fC pulse 500 ns after 4 fC | at least 1 | 7 | 5 | 6 | comparator and latch extracted | recovery |
-| Model conversion gain | 50 to 110 mV/fC | 87.33 | 74.34 | 98.66 | model | model |
-| Model gain against the transistors' gain bench | at most 10 % | 3.00 | 3.33 | 3.06 | model, and comparator and latch extracted | model |
-| S-curve 50 % point / width, threshold at half the nominal 1 fC peak | | 3337 / 99 e- | 3691 / 107 e- | 3275 / 98 e- | model | model |
+| Kickback on inn and inp over the decision period, both edges | at most 5 mV | 1.37 | 1.58 | 1.28 | comparator and latch extracted | offset |
+| Shaper baseline sigma, 40 samples, 0 C / 70 C | at most 4 mV | | 2.88 / 2.84 | | comparator and latch extracted as load | baseline |
+| Baseline shift after twenty 1 fC pulses | at most 5 mV | 0.74 | 2.74 | 1.11 | comparator and latch extracted as load | recovery |
+| 4 fC gain against 1 fC gain | at most 10 % | 3.21 | 0.38 | 8.70 | comparator and latch extracted as load | recovery |
+| Hits of a 1 fC pulse 500 ns after 4 fC | at least 1 | 8 | 5 | 8 | comparator and latch extracted | recovery |
+| Model conversion gain | 50 to 110 mV/fC | 83.16 | 71.29 | 93.13 | model | model |
+| Model gain against the transistors' gain bench | at most 10 % | 3.24 | 3.51 | 3.77 | model, and comparator and latch extracted | model |
+| S-curve 50 % point / width, threshold at half the nominal 1 fC peak | | 3326 / 99 e- | 3660 / 107 e- | 3269 / 100 e- | model | model |
 | Yield: samples that count every 1 fC pulse once, below 1e-6 false hits per quiet clock, 0 C / 70 C | at least 39 of 40 | | 40 / 40 of 40 | | model, each sample's offset extracted and baseline on the schematic | yield |
 | Counter bench failures | 0 | 0 | | | RTL, Icarus | counter |
 | Unknown outputs after reset | 0 | 0 | | | RTL, Icarus | reset |
 | Routing and antenna violations | 0 | 0 | | | stock flow | flow |
 | Setup / hold slack, slow Liberty, 5 % derate | at least 0 ns | | 2.53 / 0.42 | | stock flow | flow |
 | Setup / hold slack, fast Liberty, 5 % derate | at least 0 ns | | | 4.99 / 0.18 | stock flow | flow |
+| Largest DC current sunk from in with one count per 1 fC pulse and an empty quiet window | at least 10 nA | 10 | 10 | 10 | comparator and latch extracted | leakage |
+
+The rows of the second phase that are not met yet, from the same run (signoff/pending gives each reason):
+
+| Row | Limit | Typical | Slow | Fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Power against the second phase's budget for one threshold, 1.8 V, 27 C | at most 100 uW | 115.47 | | | comparator and latch extracted | channel |
+| Decisions of 1 mV decided wrong, runs of five after runs of the opposite decision, of 29 | 0 | 2 | 5 | 2 | comparator and latch extracted | resolution |
+| Comparator delay at 5 mV, inputs three 1 fC peaks under the baseline | at most 2.5 ns | no decision | no decision at 0 C, 4.19 at 70 C | no decision | comparator and latch extracted | three_fc |
+| Kickback at the same level | at most 5 mV | no decision | no decision at 0 C, 1.78 at 70 C | no decision | comparator and latch extracted | three_fc |
 
 The drawn blocks on their own, from `signoff/comparator.toml` (DRC zero errors and LVS matched for both):
 
@@ -62,11 +72,11 @@ The drawn blocks on their own, from `signoff/comparator.toml` (DRC zero errors a
 | Comparator area | | 798 um2 (22.22 by 35.92 um) | | | layout |
 | SR latch area | | 33.1 um2 (6.85 by 4.84 um) | | | layout |
 
-The channel bench prints 108.7 uW at ss, 1.6 V, 0 C with low passives and 157.5 uW at ff, 1.95 V, 70 C with high passives (runs/crossings.md), which no row limits: the power row is stated at 1.8 V and 27 C. Every bench was also run once at the three crossing corners of `runs/crossings.toml`, and every row is met there (runs/crossings.md).
+The channel bench feeds each block from its own supply source. At typical it reads 1.43 uW in the three bias ports, 41.55 uW in csa_amp, 0.15 uW in csa_feedback, 10.92 uW in the shaper, 44.58 uW in the comparator (445.8 fJ a decision), 0.002 uW in the SR latch and 16.84 uW in the routed counter (same CI run). The crossing runs of `runs/crossings.toml` are recorded in runs/crossings.md.
 
 ![Whole channel at typical](doc/channel_typical.png)
 
-The whole channel at typical with the comparator and SR latch extracted (the channel bench at typical in the sign-off run of the CI run at e9d028a, plotted by `doc/plot_channel.py` from the waveforms that the bench writes into its run folder). The first pulse, while the shutter is closed, calibrates the threshold; the four 1 fC pulses that follow each give one count, and the 400 ns quiet window after them, from 2.5 to 2.9 us of the bench (the plan's 2.1 to 2.5 us, moved 400 ns later by the calibration pulse), gives none. The faint traces are the raw waveforms with the comparator's kickback on each clock edge; the solid ones are read 0.2 ns before each rising edge, as the bench reads them.
+The whole channel at typical with the comparator and SR latch extracted (the channel bench at typical in the sign-off run of the CI run at d02343f, plotted by `doc/plot_channel.py` from the waveforms that the bench writes into its run folder). The first pulse, while the shutter is closed, calibrates the threshold; the four 1 fC pulses that follow each give one count, and the 400 ns quiet window after them, from 2.5 to 2.9 us of the bench (the plan's 2.1 to 2.5 us, moved 400 ns later by the calibration pulse), gives none. The faint traces are the raw waveforms with the comparator's kickback on each clock edge; the solid ones are read 0.2 ns before each rising edge, as the bench reads them.
 
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V, 0 C, resistors and capacitors high) and fast (ff, 1.95 V, 70 C, resistors and capacitors low). ENC is the rms output noise from .noise over 1 kHz to 1 GHz divided by the peak output for one electron. ngspice has no periodic noise analysis, so it is an estimate. The logic figures come from Icarus on the RTL and from the stock OpenROAD flow, not from a schematic.
 
@@ -79,7 +89,7 @@ make all && signoff sim signoff/channel.toml channel --corner typical
 make test
 ```
 
-The first command builds the comparator and SR latch layouts, the counter's co-simulation library and its synthesised and routed netlists, and runs the whole channel at typical with both drawn blocks extracted. It prints the calibration peak, the threshold, pulse_counts, quiet_counts, count_steps_wrong, the count of the kit-cell copy of the counter and power_uw. The bench takes about 9 minutes at typical, after about a minute of building. The second runs the counter's self-checking bench, its reset test and the unit tests. `make crossings` runs every bench once at the crossing corners of `runs/crossings.toml`, recorded in `runs/crossings.md`. `signoff sim signoff/channel.toml model --corner typical` fits the model to the block simulations of one corner and prints its gain against the transistors' and its S-curve, in under a minute. `make replay SEED=N TEMP=T THRESHOLD_MV=V` runs one yield sample on the whole channel bench (runs/yield_replay.md).
+The first command builds the comparator and SR latch layouts, the counter's co-simulation library and its synthesised and routed netlists, and runs the whole channel at typical with both drawn blocks extracted. It prints the calibration peak, the threshold, pulse_counts, quiet_counts, count_steps_wrong, the count of the kit-cell copy of the counter, power_uw, each block's power and the comparator's energy a decision. The bench takes about 9 minutes at typical, after about a minute of building. The second runs the counter's self-checking bench, its reset test and the unit tests. `make crossings` runs every bench once at the crossing corners of `runs/crossings.toml`, recorded in `runs/crossings.md`. `signoff sim signoff/channel.toml model --corner typical` fits the model to the block simulations of one corner and prints its gain against the transistors' and its S-curve, in under a minute. `make replay SEED=N TEMP=T THRESHOLD_MV=V` runs one yield sample on the whole channel bench (runs/yield_replay.md).
 
 ## Tools
 
@@ -103,14 +113,16 @@ The first command builds the comparator and SR latch layouts, the counter's co-s
 
 | Input | Value |
 |---|---|
-| ib_csa, ib_fb, ib_sh | 2 uA each into the port, drawn from vdd, with 10 MOhm in parallel |
+| ib_csa, ib_fb, ib_sh | 250 nA each into the port, drawn from vdd, with 80 MOhm in parallel |
 | vref | 0.9 V behind 1 kOhm and 1 pF |
 | vth | behind 10 kOhm with 100 fF of line capacitance |
 | clk | 100 MHz, 200 ps edges, behind 500 Ohm |
 | Detector | 150 fF, the charge as a current pulse of 5 ns that sinks from the input |
 | rst_n, shutter | 200 ps edges behind 500 Ohm |
 
-The channel bench measures its own threshold. A first 1 fC pulse, while the shutter is still closed, gives the baseline and the peak of the nominal circuit, read 0.2 ns before rising clock edges where the comparator's kickback has settled. The transient then pauses, vth is set to the baseline less half the peak, and the same transient resumes. Four 1 fC pulses 500 ns apart follow, each 2.5 ns further into the clock period. The count is read after each of them (1.1, 1.6, 2.1 and 2.5 us), where it must step 1, 2, 3 and 4, and again at 2.9 us, after the quiet window. Power is vdd times the mean supply current from 2.5 to 2.9 us, with the clock running and the routed counter, its clock tree and its wire loads on the same supply.
+The channel bench measures its own threshold. A first 1 fC pulse, while the shutter is still closed, gives the baseline and the peak of the nominal circuit, read 0.2 ns before rising clock edges where the comparator's kickback has settled. The transient then pauses, vth is set to the baseline less half the peak, and the same transient resumes. Four 1 fC pulses 500 ns apart follow, each 2.5 ns further into the clock period. The count is read after each of them (1.1, 1.6, 2.1 and 2.5 us), where it must step 1, 2, 3 and 4, and again at 2.9 us, after the quiet window. Power is vdd times the mean supply current from 2.5 to 2.9 us, with the clock running and the routed counter, its clock tree and its wire loads on the same supply. Each block's supply pin of the channel parent, the bias sources and the counter are fed from their own zero-volt sources, so the bench also prints each block's power over the same window.
+
+The leakage bench steps a DC current into the input through 0, then 1, 2, 3.5 and 5 nA sourced, then 5, 10, 15 and 20 nA sunk, with one 1 fC pulse and a 300 ns quiet window at each step. A step passes when the pulse counts once, the window stays empty, and the CSA output has stopped drifting. The resolution bench holds the shaper output at the threshold level and moves vth 1 mV above and below it in runs of five clock periods. The three_fc bench drives both comparator inputs through threshold networks three 1 fC peaks under the baseline.
 
 The offset and delay benches first measure the shaper's baseline and 1 fC peak of the same sample, then lower vref by half the peak, so that both comparator inputs sit at the threshold level where real decisions are made. The sample's own peak stands in for the nominal one, because a mismatch sample cannot switch its mismatch off. The baseline bench reads the quiet shaper output of one mismatch sample, with the comparator clocking as its load.
 
@@ -125,12 +137,12 @@ The offset and delay benches first measure the shaper's baseline and 1 fC peak o
 | rtl/ | the counter, its d_cosim wrapper, the synthesis script, the CDL writer and the SPEF capacitance step |
 | flow/ | the stock flow's configuration, constraints, run and report scripts |
 | signoff/ | the channel's sign-off configuration, the copy of the locked limits, the drawn blocks' configuration and the pending list |
-| runs/ | the crossing and replay configurations, their recorded runs and the ENC stretch attempts |
+| runs/ | the crossing and replay configurations, their recorded runs, the ENC stretch attempts and the comparator redesign attempts with the sources of the drawn one |
 | tests/ | the counter's bench and reset test, unit tests, tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the design notes, the design review table, and the plots with the scripts that draw them |
 
 ## Status
 
-`signoff/pending`, which CI prints, is empty: every row of the specification, both stretch rows included, is met, and every planted fault is caught. The stretch ENC was reached by the third of three recorded attempts (runs/enc_stretch.md). The CSA and shaper are not drawn yet, so the channel's rows run them as schematics.
+Every row of the specification, both stretch rows included, is met, and every planted fault is caught. The second phase has begun: the bias references draw 2.45 uW instead of 18.65 uW, the channel bench splits the supply by block, and a leakage row holds the detector current at 10 nA sunk. The comparator redesign for two thresholds is not taken: three recorded attempts (runs/comparator_redesign.md) reached the 3 fC level but drew as much energy as the landed comparator and resolved 1 mV worse. `signoff/pending`, which CI prints, therefore holds the project rows of the second phase that are not met (power_budget, resolution, delay_3fc, kick_3fc), the cells not built (the split comparator, the trim DAC, the configuration chain, the second threshold) and two review findings still open, each with its reason, and the channel's verdict is SIGNOFF OPEN. The CSA and shaper are not drawn yet, so the channel's rows run them as schematics.
 
 CI time: 951 s, for one run of `.ci/run` on a clean clone of main at 244c15f on 2026-12-25 with an empty HOME (channel SIGNOFF PASS, comparator SIGNOFF PASS, exit 0), with `nproc` reporting 8. The channel's rows took 714 s and its planted faults 86 s. Its spec/values.csv equals that of the run at e9d028a quoted above, line for line. The runs at d821a08 (with the earlier csa_cf patch) and df15295 passed the same way in 1122 and 1013 s.
