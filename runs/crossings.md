@@ -8,9 +8,31 @@ Each bench was run once, nominal, at the crossings that the specification's rang
 | fast_high_low_supply | ff | 1.6 V | 70 C | high |
 | fast_high | ff | 1.95 V | 70 C | high |
 
-`make crossings` runs every bench (gain, noise, stability, recovery, offset, delay, baseline, channel) at each of them with `signoff sim runs/crossings.toml BENCHES --corner C --samples 0 -j 2 --out build/crossings/C`, and the logs stay in build/crossings/. The comparator and SR latch are simulated as their extracted layouts, the CSA and shaper as schematics, as in signoff/channel.toml. The noise and delay benches run at 0 and 70 C at every corner, because their rows state both temperatures.
+`make crossings` runs every bench (gain, noise, stability, recovery, offset, delay, baseline, resolution, leakage, channel) at each of them with `signoff sim runs/crossings.toml BENCHES --corner C --samples 0 -j 2 --out build/crossings/C`, and the logs stay in build/crossings/. The comparator and SR latch are simulated as their extracted layouts, the CSA and shaper as schematics, as in signoff/channel.toml. The noise and delay benches run at 0 and 70 C at every corner, because their rows state both temperatures.
 
 ## Final run
+
+On main at 1ae1dc9 (bias references at 250 nA a port, 6 uA shaper tail, the channel's supply split by block), 2026-12-26. Every row of the specification and every project row met at the three corners is met at the crossings too. The resolution row misses here as it does at the corners, and the power_budget row is judged at these corners as well, although both power rows are stated at 1.8 V and 27 C only, so the 135.1 uW at fast_high is a miss of neither. The closest rows are still the gain (103.5 mV/fC against 110) and the 4 fC linearity (9.21 % against 10 %) at slow_low.
+
+| Figure | slow_low | fast_high_low_supply | fast_high |
+|---|---|---|---|
+| Conversion gain (mV/fC) | 103.5 | 69.1 | 69.3 |
+| ENC at 0 C / 70 C, .noise estimate (e-) | 86.3 / 95.9 | 87.8 / 92.9 | 89.4 / 94.1 |
+| CSA / shaper phase margin (deg) | 112.7 / 89.8 | 101.3 / 95.1 | 99.0 / 95.0 |
+| Baseline shift after twenty 1 fC pulses (mV) | 1.10 | 4.44 | 3.63 |
+| 4 fC gain against 1 fC gain (%) | 9.21 | 1.17 | 1.85 |
+| Hits of a 1 fC pulse 500 ns after 4 fC | 7 | 7 | 7 |
+| Comparator offset, nominal, at the threshold level (mV) | 2.29 | 1.20 | 1.17 |
+| Kick over the decision period (mV) | 2.49 | 0.95 | 0.86 |
+| Comparator delay at 5 mV, 0 C / 70 C, worse polarity (ns) | 2.10 / 1.83 | 1.23 / 1.13 | 1.02 / 0.95 |
+| Wrong decisions at 5 mV | 0 | 0 | 0 |
+| Decisions of 1 mV decided wrong, of 29 (row at most 0, pending) | 3 | 2 | 2 |
+| Detector current sunk / sourced (nA) | 10 / 2 | 10 / 2 | 10 / 2 |
+| Shaper baseline, nominal (mV) | 896.6 | 898.4 | 902.5 |
+| Pulse counts, quiet counts, count steps wrong | 4, 0, 0 | 4, 0, 0 | 4, 0, 0 |
+| Channel power, of which the comparator (uW) | 93.1, 34.7 | 97.7, 36.6 | 135.1, 54.2 |
+
+## Run before the bias cut
 
 On main at e9d028a (the CSA and shaper of the stretch ENC: 4.2 fF Cf, 12.5 nA reset tail, shaper gain of 1.5), 2026-12-25. Every row is met. The power row is judged at these corners too, although the specification states power at 1.8 V and 27 C only, so the 157.5 uW at fast_high is not a miss of the specification. The closest rows are the gain (108.3 mV/fC against 110) and the 4 fC linearity (9.15 % against 10 %) at slow_low, where the low capacitor corner shrinks Cf and so raises both the gain and the swing of a 4 fC step.
 
