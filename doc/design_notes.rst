@@ -33,6 +33,15 @@ Baseline shift of 14.7 mV
 ENC near 285 electrons
    The bias mirrors copied their diode noise, elevenfold, into the folding node. RC filters of 1 MOhm and 0.5 to 1 pF on the three bias lines, a 3 to 1 cancel mirror and a 40/0.18 um input device brought the ENC to 114 to 132 electrons. The stretch target of 100 was not reached then: at 70 C about 45 % of the noise power came from the reset pair and its cancel mirror, and lowering the tail alone to cut it lost the pile-up case at slow. The third recorded attempt (runs/enc_stretch.md) reached it by shrinking Cf to 4.2 fF together with a 12.5 nA tail and a 5 to 1 cancel, so the reset's current noise falls while the return time holds.
 
+Stacked bias references running high
+   Cutting the bias ports from 2 uA to 250 nA, each reference became a series stack of its mirror's own unit device, which keeps every ratio among like devices. Stacks of eight units at 250 nA set their output devices 8 to 17 % high, because stacked units are weaker than one long device (about 13 % for these nfets and 8 % for these pfets, scratch operating points at typical). The stack lengths were then chosen by measurement: seven nfet units, eight pfet units for the folded cascode's diode and seven for the cascode gate. A first seven-unit pfet stack had left the input branch 4 to 5 % low, which the eighth unit and ten instead of eleven folded-cascode units corrected. The bias references then drew 2.45 uW against 18.65 uW, with the input branch within -1.1 to +2.2 % and the reset tail within 1.5 to 3.5 % of their earlier values over the corners.
+
+Shaper tail of 4 uA slewing
+   A shaper tail of 4 uA in place of 8 uA made the 4 fC pulse slew, and the 4 fC linearity at slow transistors with low capacitors read 15.3 % against the 10 % row (``signoff sim runs/crossings.toml recovery --corner slow_low``). The tail is 6 uA, which read 9.21 % there.
+
+Offset sigma up with an unchanged comparator
+   After the bias cut the comparator's 40-sample offset sigma at slow read 2.41 and 2.63 mV at 0 and 70 C, against 1.92 and 2.15 mV before, although the comparator had not changed. The new reference stacks add devices to the CSA ahead of the comparator in the netlist, so every mismatch sample draws new values for the comparator too. The old circuits with the same number of unconnected devices added gave each sample's offset within 0.01 mV of the new design's, so the change is the draw and not the circuit. The stretch row (at most 3 mV) holds, and the yield is 40 of 40 at both temperatures (CI run at d02343f).
+
 Comparator
 ----------
 
