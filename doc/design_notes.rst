@@ -40,7 +40,7 @@ Shaper tail of 4 uA slewing
    A shaper tail of 4 uA in place of 8 uA made the 4 fC pulse slew, and the 4 fC linearity at slow transistors with low capacitors read 15.3 % against the 10 % row (``signoff sim runs/crossings.toml recovery --corner slow_low``). The tail is 6 uA, which read 9.21 % there.
 
 Offset sigma up with an unchanged comparator
-   After the bias cut the comparator's 40-sample offset sigma at slow read 2.41 and 2.63 mV at 0 and 70 C, against 1.92 and 2.15 mV before, although the comparator had not changed. The new reference stacks add devices to the CSA ahead of the comparator in the netlist, so every mismatch sample draws new values for the comparator too. The old circuits with the same number of unconnected devices added gave each sample's offset within 0.01 mV of the new design's, so the change is the draw and not the circuit. The stretch row (at most 3 mV) holds, and the yield is 40 of 40 at both temperatures (CI run at d02343f).
+   After the bias cut the comparator's 40-sample offset sigma at slow read 2.41 and 2.63 mV at 0 and 70 C, against 1.92 and 2.15 mV before, although the comparator had not changed. The new reference stacks add devices to the CSA ahead of the comparator in the netlist, so every mismatch sample draws new values for the comparator too. In a scratch run, the old circuits with 18 unconnected nfets added ahead of the comparator gave each sample's offset within 0.01 mV of the new design's, so the change is the draw and not the circuit. The stretch row (at most 3 mV) holds, and the yield is 40 of 40 at both temperatures (CI run at d02343f).
 
 Comparator
 ----------
