@@ -143,6 +143,6 @@ The offset and delay benches first measure the shaper's baseline and 1 fC peak o
 
 ## Status
 
-Every row of the specification, both stretch rows included, is met, and every planted fault is caught. The second phase has begun: the bias references draw 2.45 uW instead of 18.65 uW, the channel bench splits the supply by block, and a leakage row holds the detector current at 10 nA sunk. The comparator redesign for two thresholds is not taken: three recorded attempts (runs/comparator_redesign.md) reached the 3 fC level but drew as much energy as the landed comparator and resolved 1 mV worse. `signoff/pending`, which CI prints, therefore holds the project rows of the second phase that are not met (power_budget, resolution, delay_3fc, kick_3fc), the cells not built (the split comparator, the trim DAC, the configuration chain, the second threshold) and two review findings still open, each with its reason, and the channel's verdict is SIGNOFF OPEN. The CSA and shaper are not drawn yet, so the channel's rows run them as schematics.
+Every row of the specification, both stretch rows included, is met, and every planted fault is caught. The second phase has begun: the bias references draw 2.45 uW instead of 18.65 uW (scratch operating points of the schematic at typical), the channel bench splits the supply by block, and a leakage row holds the detector current at 10 nA sunk. The comparator redesign for two thresholds is not taken: three recorded attempts (runs/comparator_redesign.md) reached the 3 fC level but drew as much energy as the landed comparator and resolved 1 mV worse. `signoff/pending`, which CI prints, therefore holds the project rows of the second phase that are not met (power_budget, resolution, delay_3fc, kick_3fc), the cells not built (the split comparator, the trim DAC, the configuration chain, the second threshold) and two review findings still open, each with its reason, and the channel's verdict is SIGNOFF OPEN. The CSA and shaper are not drawn yet, so the channel's rows run them as schematics.
 
 CI time: 1937 s, for one run of `.ci/run` on a clean clone of main at ef1f099 on 2026-12-26 with an empty HOME (channel SIGNOFF OPEN with every failing row on the pending list, comparator SIGNOFF PASS, exit 0), with `nproc` reporting 8 and nothing else running. That is over the 25 minutes aimed at. The channel's rows took 1513 s and its planted faults 173 s, and the three channel transients, about 18 minutes each under full load, set the critical path. Run alone on the same machine, the channel bench took 16.5 minutes at typical, and 18.2 minutes at 48178f1, before this session's changes, run beside it, so the bench itself did not slow down. The leakage, resolution and three_fc benches added about 860 CPU seconds of the run's total. Its gain, power, model, leakage, resolution and offset figures equal those of the run at d02343f quoted above. The other rows of the two runs were not compared. The run at d02343f took 2555 s while other simulations loaded the machine.

@@ -92,7 +92,7 @@ The channel bench feeds each block's supply pin from its own zero-volt source an
 | Counter, routed, on kit cells | 16.84 | 14.6 % |
 | Total | 115.47 | |
 
-The comparator decides once a clock period, so it spends 445.8 fJ a decision (its power over 100 MHz). The bias references, that is the three ports and the reference branches inside the CSA, draw 2.45 uW together, against 18.65 uW before they were cut (operating point at typical). The second phase budgets 100 uW for one threshold with its trim, and the comparator's 25 uW line in that budget is not met yet (runs/comparator_redesign.md).
+The comparator decides once a clock period, so it spends 445.8 fJ a decision (its power over 100 MHz). The bias references, that is the three ports and the reference branches inside the CSA, draw 2.45 uW together, against 18.65 uW before they were cut (scratch operating points of the schematic at typical, not part of the CI run). The second phase budgets 100 uW for one threshold with its trim, and the comparator's 25 uW line in that budget is not met yet (runs/comparator_redesign.md).
 
 ## Model
 
