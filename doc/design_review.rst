@@ -218,7 +218,7 @@ The plan for power headroom, threshold trim and a second threshold was reviewed 
      - ``pixel_config`` on the pending list.
    * - Finding 19. Cutting the bias current could shrink the reset tail and with it the range of detector current.
      - medium
-     - The reset tail keeps its 12.5 nA (within 1.5 to 3.5 % at every corner) while the three bias ports went from 2 uA to 250 nA and the CSA's reference branches became series stacks of their mirror units, which took the bias references from 18.65 to 2.45 uW at typical. The shaper tail went from 8 to 6 uA. A leakage bench steps a DC current into the input in both directions, with one 1 fC pulse and a quiet window at each step, and fails a step whose CSA output is still drifting or pinned.
+     - The reset tail keeps its 12.5 nA (within 1.5 to 3.5 % at every corner) while the three bias ports went from 2 uA to 250 nA and the CSA's reference branches became series stacks of their mirror units, which took the bias references from 18.65 to 2.45 uW at typical (scratch operating points of the schematic). The shaper tail went from 8 to 6 uA. A leakage bench steps a DC current into the input in both directions, with one 1 fC pulse and a quiet window at each step, and fails a step whose CSA output is still drifting or pinned.
      - Project row ``leakage_sunk`` (at least 10 nA) from the ``leakage`` bench at every corner: 10 nA sunk and 2 nA sourced at typical, slow and fast in the CI run at d02343f. The sourced figure is recorded in the datasheet. Rows ``baseline_shift``, ``linearity_4fc`` and ``pileup`` hold at every corner in the same run.
 
 Review of the drawn comparator, the model and the yield
