@@ -79,7 +79,7 @@ Every figure comes from the sign-off run of the clean-clone CI run at d02343f on
 
 ## Power by block
 
-The channel bench feeds each block's supply pin from its own zero-volt source and averages each current over the 400 ns quiet window, with the 100 MHz clock running and the routed counter on the same supply (CI run at d02343f, typical, 1.8 V, 27 C, comparator and SR latch extracted, CSA and shaper as schematics).
+The channel bench feeds each block's supply pin from its own zero-volt source and averages each current over the 400 ns quiet window, with the 100 MHz clock running and the routed counter on the same supply (CI run at d02343f, typical, 1.8 V, 27 C, comparator and SR latch extracted, CSA and shaper as schematics). The clean-clone CI run at ef1f099 read the same power of every block to the last printed digit.
 
 | Block | Power (uW) | Share |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Comparator redesign attempts
 
-The second threshold needs a comparator that decides from the quiet baseline down to three 1 fC peaks under it, about 0.67 V at slow and 0.59 V at fast, and resolves 1 mV there whatever it decided before. The power budget of the second phase also asks for at most 250 fJ a decision for one core with its clock, and 170 fJ for a second core on the same clock. The landed comparator meets every row of the specification but none of these. We made three attempts at a redesign, split into a clock cell and a core as the plan asks. None was good enough to replace the landed comparator, which stays in circuits/ and layout/. The sources of the third attempt, which was drawn, are kept in runs/comparator_attempts/.
+The second threshold needs a comparator that decides from the quiet baseline down to three 1 fC peaks under it, about 0.67 V at slow and 0.59 V at fast, and resolves 1 mV there whatever it decided before. The power budget of the second phase also asks for at most 250 fJ a decision for one core with its clock, and 170 fJ for a second core on the same clock. The landed comparator meets every row of the specification but none of these. We made three attempts at a redesign, split into a clock cell and a core as the plan asks. None was good enough to replace the landed comparator, which stays in circuits/ and layout/. The sources of the third attempt, which was drawn, are kept in runs/comparator_attempts/. Its decks include the cells from circuits/ and its scripts write into build/layout/, so to run them again the three .spice cells go into circuits/, the two .tcl scripts into layout/ with their names in LAYOUT_CELLS, and the cells take the comparator's place in signoff/channel.toml and signoff/comparator.toml.
 
 ## The landed comparator
 
