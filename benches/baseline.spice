@@ -18,10 +18,11 @@ Ish vdd ib_sh DC 250n
 Rsh vdd ib_sh 80Meg
 
 * REFERENCE AND THRESHOLD
-Vref vref_src 0 0.9
+.param vref_nominal=1.1
+Vref vref_src 0 {vref_nominal}
 Rvref vref_src vref 1k
 Cvref vref 0 1p
-Vth vth_src 0 0.86
+Vth vth_src 0 {vref_nominal-0.04}
 Rvth vth_src vth 10k
 Cvth vth 0 100f
 

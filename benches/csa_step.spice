@@ -2,7 +2,7 @@ CSA step response at 1 fC and 4 fC, shaper input network as load
 .include ../circuits/csa.spice
 .include ../circuits/shaper_network.spice
 
-.param charge_current=200n
+.param vref_nominal=1.1 charge_current=200n
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -19,8 +19,8 @@ Iq in 0 PULSE(0 {charge_current} 100n 1n 1n 4n 1)
 * LOAD
 * The shaper's own input network, with its summing node and output held at vref as the OTA holds them.
 xload csa_out sum shaper_out shaper_network
-Vsum sum 0 0.9
-Vout shaper_out 0 0.9
+Vsum sum 0 {vref_nominal}
+Vout shaper_out 0 {vref_nominal}
 
 * CSA
 xcsa in csa_out ib_csa ib_fb vdd 0 csa

@@ -12,14 +12,15 @@ Ifb vdd ib_fb DC 250n
 Rfb vdd ib_fb 80Meg
 Ish vdd ib_sh DC 250n
 Rsh vdd ib_sh 80Meg
-Vref vref_src 0 0.9
+.param vref_nominal=1.1
+Vref vref_src 0 {vref_nominal}
 Rvref vref_src vref 1k
 Cvref vref 0 1p
 
 * CLOCK AND THRESHOLD
 * Low, as at the operating point of the noise bench: the track switches are closed.
 Vclk clk 0 0
-Vth vth_src 0 0.86
+Vth vth_src 0 {vref_nominal-0.04}
 Rvth vth_src vth 10k
 Cvth vth 0 100f
 

@@ -9,7 +9,8 @@ Ibfb vdd ib_fb DC 250n
 Rbfb vdd ib_fb 80Meg
 Ibsh vdd ib_sh DC 250n
 Rbsh vdd ib_sh 80Meg
-Vref vref_src 0 0.9
+.param vref_nominal=1.1
+Vref vref_src 0 {vref_nominal}
 Rvref vref_src vref 1k
 Cvref vref 0 1p
 
@@ -17,7 +18,7 @@ Cvref vref 0 1p
 * vth starts near its final value and is set from the calibration pulse at 300 ns.
 Vclk clk_src 0 PULSE(0 {vdd} 0 200p 200p 4.8n 10n)
 Rclk clk_src clk 500
-Vth vth_src 0 0.86
+Vth vth_src 0 {vref_nominal-0.04}
 Rvth vth_src vth 10k
 Cvth vth 0 100f
 
@@ -127,7 +128,7 @@ resume
 * sits at its rest level and the CSA output has settled. An input more than 1 mV off rest means the
 * CSA output is pinned at a rail. A current beyond the reset's reach pins the CSA only after
 * microseconds, so a CSA output still moving by 10 mV in the last 200 ns before the pulse
-* (about 0.2 nA into the 4.2 fF feedback capacitor) fails the step too.
+* (about 0.2 nA into the 4.5 fF feedback capacitor) fails the step too.
 let failures = $calibration_failures
 let baseline = $calibration_baseline
 let input_rest = $calibration_input

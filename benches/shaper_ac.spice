@@ -7,14 +7,15 @@ Shaper response from its input, comparator and SR latch as load
 Vdd vdd 0 {vdd}
 Ish vdd ib_sh DC 250n
 Rsh vdd ib_sh 80Meg
-Vref vref_src 0 0.9
+.param vref_nominal=1.1
+Vref vref_src 0 {vref_nominal}
 Rvref vref_src vref 1k
 Cvref vref 0 1p
 
 * CLOCK AND THRESHOLD
 * The clock is held low, so the comparator loads the shaper through its closed track switches.
 Vclk clk 0 0
-Vth vth_src 0 0.86
+Vth vth_src 0 {vref_nominal-0.04}
 Rvth vth_src vth 10k
 Cvth vth 0 100f
 

@@ -13,12 +13,13 @@ Ibfb vdd ib_fb DC 250n
 Rbfb vdd ib_fb 80Meg
 Ibsh vdd ib_sh DC 250n
 Rbsh vdd ib_sh 80Meg
-Vref vref_src 0 0.9
+.param vref_nominal=1.1
+Vref vref_src 0 {vref_nominal}
 Rvref vref_src vref 1k
 Cvref vref 0 1p
 Vclk clk_src 0 PULSE(0 {vdd} 0 200p 200p 4.8n 10n)
 Rclk clk_src clk 500
-Vth vth_src 0 0.85
+Vth vth_src 0 {vref_nominal-0.05}
 Rvth vth_src vth 10k
 Cvth vth 0 100f
 

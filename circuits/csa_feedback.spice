@@ -1,7 +1,9 @@
 .subckt csa_feedback out fb ifb vdd vss
 * FEEDBACK CAPACITOR
-* About 4.2 fF. The reset current needed for a given return time scales with Cf, and so does its noise.
-xcf fb out sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
+* About 4.5 fF. The reset current needed for a given return time scales with Cf, and so does its noise.
+* 1.3 um (about 4.2 fF) gave 111.7 mV/fC at ss, 0 C with low passives, over the 110 mV/fC line, once the
+* lighter comparator of the fourth attempt loaded the shaper.
+xcf fb out sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 
 * TAIL FROM IFB
 * A 1:5 and a 1:4 mirror of unit devices bring the 250 nA at ifb down to a 12.5 nA tail. A nA port current would be swamped by its source resistance.

@@ -24,6 +24,7 @@ xmmirror_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.
 xmmirror_o out mirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * COMPENSATION
-* About 300 fF keeps the unity-gain frequency well below the mirror pole and trims the wideband noise at the comparator input.
-xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* About 130 fF, because the tail slews into this capacitor on a 4 fC pulse. At 300 fF with vref at 1.1 V the 4 fC linearity
+* read 11 % at slow transistors with low capacitors. The phase margin stays near 90 deg, at the cost of about 2.5 e- of ENC.
+xccomp out vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 .ends
