@@ -41,7 +41,7 @@ build/hit_counter_cells.spice: build/logic/hit_counter_cells.cdl rtl/cdl_to_spic
 # LAYOUT
 # Each script draws one cell from the kit's device generators and writes its GDS into build/layout.
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS = comparator sr_latch
+LAYOUT_CELLS = comparator_clock comparator_core sr_latch
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
@@ -54,7 +54,7 @@ build/layout/%.gds: layout/%.tcl
 # CROSSINGS
 # Every bench once, nominal, at the crossing corners of runs/crossings.toml; recorded in runs/crossings.md.
 CROSSINGS = slow_low fast_high_low_supply fast_high
-CROSSING_BENCHES = gain noise stability recovery offset delay baseline resolution leakage channel
+CROSSING_BENCHES = gain noise stability recovery offset delay baseline resolution three_fc tracking leakage channel
 
 crossings: all
 	@mkdir -p build/crossings

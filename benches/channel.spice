@@ -21,7 +21,8 @@ Ibfb vdd_bias ib_fb DC 250n
 Rbfb vdd_bias ib_fb 80Meg
 Ibsh vdd_bias ib_sh DC 250n
 Rbsh vdd_bias ib_sh 80Meg
-Vref vref_src 0 0.9
+.param vref_nominal=1.1
+Vref vref_src 0 {vref_nominal}
 Rvref vref_src vref 1k
 Cvref vref 0 1p
 
@@ -29,7 +30,7 @@ Cvref vref 0 1p
 * vth starts near its final value and is set from the calibration pulse at 300 ns.
 Vclk clk_src 0 PULSE(0 {vdd} 0 200p 200p 4.8n 10n)
 Rclk clk_src clk 500
-Vth vth_src 0 0.86
+Vth vth_src 0 {vref_nominal-0.04}
 Rvth vth_src vth 10k
 Cvth vth 0 100f
 
@@ -176,11 +177,13 @@ let power_uw = -supply_current*supply_voltage*1e6
 * POWER OF EACH BLOCK
 * The bias ports' own currents are counted under bias, so each block's figure is what it draws beyond them.
 * The comparator decides once a clock period, so its energy per decision is its power over 100 MHz.
+* The SR latch does not switch during quiet misses and averaged -66 pA at ss, 0 C with low passives, so
+* only the impossible starting value marks a failed reading.
 set blocks = ( bias amp reset shaper comparator latch logic )
 foreach block $blocks
   let block_current = -1
   meas tran block_current avg i(vsupply_$block) from=2.5u to=2.9u
-  if block_current < 0
+  if block_current < -0.5
     let failures = failures + 1
   end
   let power_{$block}_uw = block_current*supply_voltage*1e6

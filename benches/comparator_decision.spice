@@ -2,7 +2,7 @@ Comparator alone, delay at 5 mV of either sign with both inputs near the thresho
 .include ../circuits/comparator.spice
 .include ../circuits/sr_latch.spice
 
-.param level=0.86 step=0.005
+.param level=1.06 step=0.005
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 {vdd}

@@ -5,8 +5,11 @@ Comparator delay at 5 mV of either sign at the threshold level, shaper output on
 .include ../circuits/sr_latch.spice
 
 .param ib_csa=250n ib_fb=250n ib_sh=250n
-.param vth=0.86
-.param vref_level=0.9 charge_current=200n
+* The control section reads the nominal reference through .csparam to place the threshold level.
+.param vref_nominal=1.1
+.csparam vref_nominal={vref_nominal}
+.param vref_level={vref_nominal} charge_current=200n
+.param vth={vref_nominal-0.04}
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 {vdd}
@@ -80,7 +83,7 @@ end
 if baseline < 0 or baseline - lowest < 0.01
   let failures = failures + 1
 end
-let level = 0.9 - (baseline - lowest)/2
+let level = vref_nominal - (baseline - lowest)/2
 * Kept as shell variables, because vectors stay behind in the plot of the analysis that made them.
 set calibration_failures = "$&failures"
 alterparam vref_level = $&level

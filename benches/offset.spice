@@ -5,10 +5,14 @@ Comparator offset and kickback at the threshold level, shaper output on inn and 
 .include ../circuits/sr_latch.spice
 
 .param ib_csa=250n ib_fb=250n ib_sh=250n
-.param vref_level=0.9 charge_current=200n
-.param vth_center=0.86
-* The threshold ramps 1 mV a clock, so the flip is found to within 0.5 mV.
-.param span=0.02 ramp_start=20n ramp_stop=420n
+* The control section reads the nominal reference through .csparam to place the threshold level.
+.param vref_nominal=1.1
+.csparam vref_nominal={vref_nominal}
+.param vref_level={vref_nominal} charge_current=200n
+.param vth_center={vref_nominal-0.04}
+* The threshold ramps 0.3 mV a clock, so the flip is found to within 0.15 mV and the holds trail the
+* pins by under 0.1 mV.
+.param span=0.012 ramp_start=20n ramp_stop=820n
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 {vdd}
@@ -80,7 +84,7 @@ if baseline < 0 or baseline - lowest < 0.01
   let failures = failures + 1
 end
 let half_peak_mv = 500*(baseline - lowest)
-let level = 0.9 - (baseline - lowest)/2
+let level = vref_nominal - (baseline - lowest)/2
 echo "half_peak_mv = $&half_peak_mv"
 * Vectors stay behind in the plot of the analysis that made them, so the count is kept in a variable.
 set calibration_failures = "$&failures"
@@ -93,7 +97,7 @@ alterparam vth_center = $&center
 reset
 
 * RAMP
-tran 50p 422n
+tran 50p 822n
 let failures = $calibration_failures
 let half = v(vdd)[0]/2
 meas tran hit_time when v(hit)=$&half rise=1 from=15n

@@ -5,8 +5,11 @@ Comparator decisions of 1 mV at the threshold level after runs of the opposite d
 .include ../circuits/sr_latch.spice
 
 .param ib_csa=250n ib_fb=250n ib_sh=250n
-.param vref_level=0.9 charge_current=200n
-.param vth_center=0.86 step=0.001
+* The control section reads the nominal reference through .csparam to place the threshold level.
+.param vref_nominal=1.1
+.csparam vref_nominal={vref_nominal}
+.param vref_level={vref_nominal} charge_current=200n
+.param vth_center={vref_nominal-0.04} step=0.001
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 {vdd}
@@ -84,7 +87,7 @@ end
 if baseline < 0 or baseline - lowest < 0.01
   let failures = failures + 1
 end
-let level = 0.9 - (baseline - lowest)/2
+let level = vref_nominal - (baseline - lowest)/2
 set calibration_failures = "$&failures"
 alterparam vref_level = $&level
 alterparam charge_current = 0

@@ -5,7 +5,8 @@ Comparator at the level of 3 fC: delay at 5 mV, kickback and offset, inputs behi
 .include ../circuits/sr_latch.spice
 
 .param ib_csa=250n ib_fb=250n ib_sh=250n
-.param level=0.6 step=0.005 ramp=0
+.param vref_nominal=1.1
+.param level=0.8 step=0.005 ramp=0
 
 * SUPPLY AND CLOCK
 Vdd vdd 0 {vdd}
@@ -22,10 +23,10 @@ Rsh vdd ib_sh 80Meg
 
 * FRONT END
 * Gives the baseline and the 1 fC peak of this sample, with a comparator clocking as its load.
-Vref vref_src 0 0.9
+Vref vref_src 0 {vref_nominal}
 Rvref vref_src vref 1k
 Cvref vref 0 1p
-Vth vth_src 0 0.86
+Vth vth_src 0 {vref_nominal-0.04}
 Rvth vth_src vth 10k
 Cvth vth 0 100f
 Cdet in 0 150f
@@ -37,8 +38,8 @@ Cwire_shaper shaper_out 0 4f
 
 * COMPARATOR AT THE 3 FC LEVEL
 * Both inputs sit three 1 fC peaks under the baseline, each behind 10 kOhm and 100 fF like a threshold line.
-* inp steps by step at 25 ns for the delay, or ramps by ramp over 400 ns from 20 ns for the offset.
-Vp inp_src 0 PWL(0 {level-ramp} 20n {level-ramp} 25n {level-ramp} 25.2n {level-ramp+step} 420n {level+ramp+step})
+* inp steps by step at 25 ns for the delay, or ramps by twice ramp over 800 ns from 20 ns for the offset.
+Vp inp_src 0 PWL(0 {level-ramp} 20n {level-ramp} 25n {level-ramp} 25.2n {level-ramp+step} 820n {level+ramp+step})
 Rp inp_src inp 10k
 Cp inp 0 100f
 Vn inn_src 0 {level}
@@ -132,12 +133,13 @@ foreach step $steps
 end
 
 * OFFSET
-* inp ramps 40 mV over 400 ns, 1 mV a clock. The offset is inp - inn midway between the edge that
-* first decides hit and the one before it.
+* inp ramps 24 mV over 800 ns, 0.3 mV a clock. With 0.6 of a step closed a window at slow, the holds
+* trail the pins by about 0.2 mV there, and by under 0.1 mV at typical and fast. The offset is
+* inp - inn midway between the edge that first decides hit and the one before it.
 alterparam step = 0
-alterparam ramp = 0.02
+alterparam ramp = 0.012
 reset
-tran 50p 422n
+tran 50p 822n
 let half = v(vdd)[0]/2
 meas tran hit_time when v(hit)=$&half rise=1 from=15n
 let flip_edge = floor(hit_time/10n)*10n

@@ -21,15 +21,16 @@ set ngbehavior=hsa
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # TRACK AND HOLD
-# The track switches are closed from shortly after the falling clock, once the evaluate phase has
-# ended, until the rising edge. 4.8 ns stands for that window. The tracking fit and the model use the
-# same window, so an error in it moves the fitted tau_track and largely cancels.
-TRACK_WINDOW = 4.8e-9
+# The track switches are closed from about half a nanosecond after the latch has decided until the
+# rising edge. 7 ns stands for that window, which runs from about 6 ns at slow to 8.5 ns at fast. The
+# tracking fit and the model use the same window, so an error in it moves the fitted tau_track and
+# largely cancels.
+TRACK_WINDOW = 7e-9
 CLOCK_PERIOD = 10e-9
 
 # COMPARATOR NOISE
-# kT/C of the two 100 fF holds, an estimate: the preamplifier's own noise in the decision is not simulated.
-HOLD_CAPACITANCE = 100e-15
+# kT/C of the two 62 fF holds, an estimate: the preamplifier's own noise in the decision is not simulated.
+HOLD_CAPACITANCE = 62e-15
 BOLTZMANN = 1.380649e-23
 
 
@@ -39,7 +40,7 @@ BOLTZMANN = 1.380649e-23
 
 def parent_subcircuits():
     text = []
-    for name in ("csa.spice", "shaper.spice", "channel.spice"):
+    for name in ("csa.spice", "shaper.spice", "comparator.spice", "channel.spice"):
         for line in (ROOT / "circuits" / name).read_text().splitlines():
             if not line.lower().startswith(".include"):
                 text.append(line)
