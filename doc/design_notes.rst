@@ -70,10 +70,49 @@ Cascode gated by evaluate
    A cascode between the pair and the latch, gated by evaluate, gave 0.8 ns at the 3 fC level at slow, but at fast both drains fell from 1.95 to 0.12 V within 0.1 ns as they shared charge with the pair's discharged drains. The latch then fired on the common mode and kept its previous decision, so 5 mV of either sign was decided wrong after a run of the other. The cascode gates were tied to vdd instead (scratch deck of the comparator alone at fast, 0.86 V).
 
 Comparator deciding 1 mV wrong
-   The resolution bench decided 2, 5 and 2 of 29 decisions of 1 mV wrong at typical, slow and fast on the landed comparator, and the offset bench puts the nominal circuit's offset at +1.20 and +2.27 mV at typical and slow, with no mismatch at all. Each clock period disturbs each hold by a few fC (the switch's channel charge as it opens, and the pair's gate charge where it is not returned before the switches close), and the part of it that has not settled through the isolation resistor by the next rising edge depends on the source behind the pin, the threshold network on one side and the shaper output on the other. The redesign with a floating common source, which returns its gate charge through the closed switches, decided 15 of 29 wrong. Not fixed yet; the rows resolution, delay_3fc, kick_3fc and offset_3fc stand on the pending list (runs/comparator_redesign.md).
+   The resolution bench decided 2, 5 and 2 of 29 decisions of 1 mV wrong at typical, slow and fast on the landed comparator, and the offset bench puts the nominal circuit's offset at +1.20 and +2.27 mV at typical and slow, with no mismatch at all. Each clock period disturbs each hold by a few fC (the switch's channel charge as it opens, and the pair's gate charge where it is not returned before the switches close), and the part of it that has not settled through the isolation resistor by the next rising edge depends on the source behind the pin, the threshold network on one side and the shaper output on the other. The redesign with a floating common source, which returns its gate charge through the closed switches, decided 15 of 29 wrong. The design review that followed put the cause into one number, the share of a step that a hold closes in one track window, about 0.32 at slow. The fourth attempt was built around it (below).
 
 Second core drawing as much as the first
    The drawn clock cell and core of the redesign took 466 fJ a decision for one core with the clock and 395 fJ for a second core, against 250 and 170 fJ in the power budget and 446 fJ for the landed comparator. The preamplifier's drains discharge fully at every decision and the CMOS switches double the switch drive, so the energy stayed near the landed comparator's. The clock cell also turned the tails on 366 ps before trackb had opened the PMOS switches with two cores as its load, at slow (scratch configuration with the cells extracted).
+
+Shaper OTA out of headroom at 1.1 V
+   With vref moved from 0.9 to 1.1 V to give the track switches gate drive at the 3 fC level, the 4 fC linearity at ss, 1.6 V, 0 C with low passives read 11.27 % against the 10 % row (``signoff sim runs/crossings.toml recovery --corner slow_low``, schematic). At that crossing the 6 uA tail slews into the compensation capacitor on the 4 fC pulse. A wider output mirror read 12.16 % and a fourth tail unit 8.83 % for 3.6 uW more. The compensation capacitor went from 12 by 12 um (about 300 fF) to 8 by 8 um (about 130 fF), which read 7.48 % with the phase margin at least 88.7 deg. A 9 by 9 um capacitor read 8.46 %, too close to the line.
+
+Floating common source in the fourth attempt
+   With the interlock in place and no source reset, the common source floated up between decisions and the holds sat 80 to 120 mV below their pins when the switches closed, so each window started from that step, and the kick read 6.8 mV (scratch deck of the comparator alone). The source is now lifted between decisions by an NMOS follower gated by idle, to about vdd less a threshold, which keeps the pair off without the full swing of a PMOS to vdd and draws about 8 fJ less.
+
+Tail too weak at the 3 fC level
+   A narrower tail to save drain energy left the decision at the 3 fC level at slow at about 4 ns, or none (scratch deck). The tail is 0.6/0.15 um.
+
+Kick without the dummies
+   With the switch's channel charge no longer landing on the isolation node's own dummy, the kick on the pins read 9.8 mV, and 9.5 mV with the dummies on idle (scratch deck, worst corner). Dummies of 1.0, 1.25, 1.5, 1.75 and 2.0 um on track beside a 2.5 um switch read 6.6, 5.0, 3.4, 2.9 and 4.3 mV at worst. 0.6 of the switch was kept, and the dummies became 1.8 um with the 3 um switch below (4.07 mV at fast transistors, 0 C, scratch deck).
+
+Step share at the 3 fC level at slow
+   With 2.5 um switches the tracking bench read a step share of 0.577 at the 3 fC level at slow against the 0.55 row, too close for the hold wiring still to come (``signoff sim`` of the tracking bench at slow, schematic). 3 um switches read 0.600 for about 5 fJ more a decision.
+
+Decision memory read at the clock edge
+   The first tracking bench read the held difference at the rising edge and gave a decision memory of 0.305 mV at slow, over the 0.3 mV row. At slow the switches close less than 1 ns before the next edge, so the reading still contained the tail of the previous window's settling. The bench now reads the held difference where trackb rises through 0.75 vdd, when the switches open, which is what the pair sees, and reads 0.10 mV at slow (schematic).
+
+First drawing of the fourth core
+   The first drawing of the fourth attempt's core, before its circuit was final, read 401 fJ a decision for one core with its clock cell and 285 fJ for a second core, extracted, at typical, 2.66 ns for the 5 mV decision at slow, 0 C against 2.5 ns, and about +1 mV of systematic offset. Summing its extracted capacitors per net showed the cause of each: wiring on the switching nets (reset 4.4, restore 3.8, common source 4.3, each drain 2.8 and each output 3.2 fF, with 0.95 fF between outp and outn), 9.3 fF on each hold and 7.7 fF on each isolation node, and couplings that differed between the two sides (hold to drain 0.37 against 0.33 fF, hold to common source 0.67 against 0.62 fF). The core was drawn again for the final circuit with the switching nets kept short and every coupling mirrored.
+
+Delay and kick at the 3 fC level after extraction
+   With both cells drawn and extracted, the three_fc bench read 2.72 ns and 4.84 mV at slow against 1.94 ns and 2.72 mV on the schematic, and 5.08 mV at fast transistors, 0 C (``signoff sim signoff/channel.toml three_fc``). Copies of the slow run with one group of the core's extracted capacitors removed at a time charged 0.37 ns to the drains, 0.15 ns to the outputs, 0.15 ns to restore and idle, 0.06 ns to the common source and 0.28 mV of kick to the holds and isolation nodes. The core as its schematic beside the extracted clock cell read 2.14 ns and 3.50 mV, so the clock cell's own wiring cost 0.2 ns and 0.8 mV. Its track inverter of 0.42 um let the dummy edges lag the switch edges. At 0.84 um the kick read 3.50 mV at slow, 2.82 mV at fast and 3.60 mV at fast, 0 C with the same drawn core. A tail of 1.0 um in place of 0.6 um took 0.22 ns off at slow on the schematic and 0.17 ns at fast on the extraction (1.5 um gave 0.08 ns more). The core was drawn again with shorter drains, outputs and restore line.
+
+Core drawn again for the final circuit
+   The second drawing of the core, with every hold and drain coupling mirrored to within 0.005 fF, read 416.8 fJ for one core with its clock cell and 326.3 fJ for a second core (``signoff sim signoff/comparator.toml energy --corner typical``), and its switching nets summed to 36.2 fF of wiring. A third drawing moved the precharge devices up beside the latch inputs, the switches under the pair and reset onto a short bar along the top edge, which took the switching wiring to 29.6 fF and the energy to 399.3 and 310.9 fJ. The drains (3.2 fF each), the common source (4.0 fF) and the outputs (3.3 fF each, 0.96 fF between them) stayed over the 1.5 to 2 fF aimed at, because the latch, the pair and the phase lines lie in one column about 25 um tall.
+
+Step share read after a metastable decision
+   The tracking bench read a step share of 0.446 at the 3 fC level at slow on the drawn cells. Its step followed a decision on a zero difference at 60 ns, which stayed metastable for about 3 ns, so the switches closed 6.6 ns after the edge and left a window of 3.4 ns (5.8 ns on the schematic after the same decision). A hold 15 % smaller or a switch 17 % wider moved the share by only 0.02, which pointed at the window and not the time constant. The step now follows a clear miss, as in the channel's quiet state. The decision-memory search also stopped the first run at slow, where a decision within 0.04 mV of the flip point was still unresolved 4.5 ns after the edge; a search within 1 mV of the flip point now takes such a decision as the flip point itself.
+
+Decision memory from the SR latch's state
+   On the drawn cells the decision memory read 0.41 mV at fast against the 0.3 mV row (0.18 mV on the schematic). Lengthening the restore delay by two thirds, a precharge twice as wide, and resetting or equalising the latch's internal nodes each left it within 0.03 mV. Without the SR latch as load it read 0.013 mV, and with two inverters between each output and the SR latch 0.012 mV. The SR latch presents a different load on the output that sets it than on the one that resets it, depending on the state that the previous decisions left in it, so a run of hits helps the next hit. A cross-coupled pair twice as wide regenerates with less regard to that load and read 0.21 mV (extracted netlists with the device widths changed, fast, 70 C). The buffers would have cost about 0.2 ns at slow, which the delay at the 3 fC level could not spare.
+
+Delay and window at slow with the drawn cells
+   With the third drawing, a 1 um tail and the wider track inverter, the three_fc bench read 2.41 ns at slow against 2.5 ns, and the clock_track_window row 5.89 ns at slow, 0 C against 6 ns. The path from the clock edge to the tails runs through idle, restore and phase_2, all of minimum width, and idle is pulled down by two devices in series and pulled up by two in series against about 6 fF. Doubling the three idle pull-down devices, the phase_2 pull-down and the restore pull-up gave 1.96 ns, and doubling the idle pull-up stack as well gave a window of 6.58 ns, for 11 fJ more at slow and a gap from the switches opening to the tails of 202 ps at slow and 86 ps at fast (extracted netlists with the device widths changed). Both cells were drawn again with these widths.
+
+Gain over its line at the low-capacitor crossing
+   With the fourth comparator in place the gain bench read 111.7 mV/fC at ss, 1.6 V, 0 C with low passives against the 110 mV/fC line (``make crossings``), where the landed comparator at vref 1.1 V had read 105.9. The new comparator loads the shaper output with 33 fF behind 20 kOhm and a 62 fF hold instead of 50 and 100 fF. The CSA feedback capacitor went from 1.3 to 1.36 um square (about 4.2 to 4.5 fF), which read 105.7 mV/fC there and 75.0 mV/fC at slow, with the ENC at that crossing 96.05 against 95.78 e- at 70 C and the baseline shift at fast transistors with high passives and 1.6 V 4.47 against 3.98 mV (scratch ``signoff sim`` runs of the gain, noise and recovery benches).
 
 Counter
 -------

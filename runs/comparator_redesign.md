@@ -1,8 +1,8 @@
 # Comparator redesign attempts
 
-The second threshold needs a comparator that decides from the quiet baseline down to three 1 fC peaks under it, about 0.67 V at slow and 0.59 V at fast, and resolves 1 mV there whatever it decided before. The power budget of the second phase also asks for at most 250 fJ a decision for one core with its clock, and 170 fJ for a second core on the same clock. The landed comparator meets every row of the specification but none of these. We made three attempts at a redesign, split into a clock cell and a core as the plan asks. None was good enough to replace the landed comparator, which stays in circuits/ and layout/. The sources of the third attempt, which was drawn, are kept in runs/comparator_attempts/. Its decks include the cells from circuits/ and its scripts write into build/layout/, so to run them again the three .spice cells go into circuits/, the two .tcl scripts into layout/ with their names in LAYOUT_CELLS, and the cells take the comparator's place in signoff/channel.toml and signoff/comparator.toml.
+The second threshold needs a comparator that decides from the quiet baseline down to three 1 fC peaks under it, about 0.67 V at slow and 0.59 V at fast, and resolves 1 mV there whatever it decided before. The power budget of the second phase also asks for at most 250 fJ a decision for one core with its clock, and 170 fJ for a second core on the same clock. The landed comparator meets every row of the specification but none of these. We made three attempts at a redesign, split into a clock cell and a core as the plan asks, and none was good enough to replace the comparator then landed. The sources of the third attempt, which was drawn, are kept in runs/comparator_attempts/. Its decks include the cells from circuits/ and its scripts write into build/layout/, so to run them again its three .spice cells go into circuits/ and its two .tcl scripts into layout/, in place of the fourth attempt's cells of the same names. The fourth attempt, built around the tracking of the holds, is the one taken, and it is now comparator_clock and comparator_core in circuits/ and layout/.
 
-## The landed comparator
+## The comparator before the redesign
 
 Figures from `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` on main, with the comparator and SR latch extracted and the CSA and shaper as schematics:
 
@@ -68,4 +68,72 @@ Every clock period disturbs each hold by a few fC: the switch's channel charge a
 - Less energy in the preamplifier's drains, which discharge fully at every decision, and in the switch drive, which doubles with CMOS switches. Both attempts with a full-swing latch input stayed near the landed comparator's energy.
 - A clock cell whose evaluate phase waits for trackb with two cores as load.
 
-The rows resolution, delay_3fc, kick_3fc and offset_3fc in signoff/channel.toml hold the landed comparator to these targets and stand on the pending list with it.
+The rows resolution, delay_3fc, kick_3fc and offset_3fc in signoff/channel.toml held the comparator to these targets, and stood on the pending list until the fourth attempt.
+
+## Attempt 4: holds that follow their pins (taken)
+
+The design review after attempt 3 found one cause under every unmet row: the holds followed their pins too slowly. A track window of about 4.4 ns closed only about 32 % of a step at slow, 0.86 V. The fourth attempt is built around that share, with vref raised from 0.9 to 1.1 V so that the PMOS switch keeps its gate drive down to the 3 fC level.
+
+- comparator_clock: idle falls on the rising clock edge and rises when every core's undecided has fallen, or when clk falls if one has not, so the evaluation ends on the decision. restore follows idle through one inverter and turns off the precharge. phase_2 follows restore through an inverter whose pull-up is three stacked PMOS of 0.3 um length, so it rises about 0.5 ns late. evaluate is NOR(idle, phase_2) and trackb is NAND(idle, phase_2), so the tails turn on only after the switches have opened, and the switches close only after the drains and the common source have been restored and the holds have their charge back (the interlock).
+- comparator_core: 20 kOhm into 33 fF on each input, PMOS switches of 3/0.15 um with their wells on the local node, dummies of 1.8/0.15 um on track, holds of about 62 fF, a pair of four 3/1.07 um devices in a common-centroid quad, a 0.6/0.15 um tail on evaluate, a PMOS precharge on restore, an NMOS follower that lifts the common source to about vdd less a threshold while idle is high, a latch with 2/0.15 um PMOS inputs, and a NOR of the outputs for undecided. The shaper side's local node is the port trim.
+
+### Screening
+
+In a scratch deck of the comparator alone (clock cell and core as schematics, 1.5 fF on each switching net, inputs behind 10 kOhm and 100 fF, SR latch as load), one step at a time:
+
+| Step | Figure | Taken |
+|---|---|---|
+| Interlock and self-timed evaluation, PMOS source reset on evaluate | 336 fJ at typical | basis |
+| Common source left floating | holds 80 to 120 mV under their pins when the switches close, kick 6.8 mV | no |
+| Narrower tail | about 4 ns or no decision at the 3 fC level at slow | no |
+| Late-rising phase_2 from stacked PMOS | holds back within their pedestal before the switches close | yes |
+| NMOS follower source reset on idle | 8 fJ less, 0.15 ns faster | yes |
+| Pair of 3/1.07 um in place of 2/1.6 um, same area | 0.4 ns faster at the 3 fC level, 14 fJ more | yes |
+| No dummies / dummies on idle | kick 9.8 / 9.5 mV at worst | no |
+| Dummies of 1.0, 1.25, 1.5, 1.75, 2.0 um on track, 2.5 um switch | kick 6.6, 5.0, 3.4, 2.9, 4.3 mV at worst | 1.5 um |
+| Switch of 3 um with 1.8 um dummies | about 5 fJ more, kick 4.07 mV at fast transistors, 0 C | yes |
+
+The last screening read 320 fJ at typical for one core with its clock cell, 2.05 ns at the 3 fC level at slow and a track window of at least 6.0 ns at every corner.
+
+### Schematic, in the project's benches
+
+With the CSA, shaper, clock cell and core as schematics and the SR latch extracted (`signoff sim` of each bench in a copy of signoff/channel.toml without the comparator cells' layout keys), before the changes that the drawn cells asked for (below):
+
+| Figure | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|
+| Held share of a 1 fC peak | 1.006 | 0.992 | 0.995 | tracking |
+| Share of a 10 mV step closed in one window, threshold level | 0.861 | 0.776 | 0.909 | tracking |
+| Same, 3 fC level | 0.800 | 0.600 | 0.888 | tracking |
+| Decision memory | 0.040 mV | 0.098 mV | 0.152 mV | tracking |
+| Delay at 5 mV at the 3 fC level, 0 C / 70 C | 1.73 / 1.48 ns | 1.94 / 1.78 ns | 1.93 / 1.43 ns | three_fc |
+| Kick at the 3 fC level, 0 C / 70 C | 3.34 / 2.55 mV | 2.72 / 2.19 mV | 4.38 / 3.29 mV | three_fc |
+
+With the 2.5 um switch the step share at the 3 fC level at slow read 0.577, and the 3 um switch was taken for margin against the hold wiring (design notes, "Step share at the 3 fC level at slow").
+
+The energy by node of that schematic at typical (benches/energy_by_node.py, which feeds every device with a terminal on vdd from the zero-volt source of its group, named by the net on the device's other terminal; one core with its clock cell and 0.5 fF on each line between them):
+
+| Group | Energy a decision |
+|---|---|
+| Drains (precharge) | 64.0 fJ |
+| Common source (follower) | 45.8 fJ |
+| Latch | 27.8 fJ |
+| Decision detect (undecided) | 11.4 fJ |
+| Switch drive (track and trackb) | 43.9 fJ |
+| Clock cell logic | 82.8 fJ |
+| Total | 275.8 fJ |
+
+The schematic alone therefore takes more than the 250 fJ of the budget before any wiring. Against the review's estimate (design review, finding 26), the drains take 64 fJ instead of 28, the common source 46 instead of 13, and the clock cell with the switch drive 127 instead of 107.
+
+### Drawn
+
+The cells were drawn four times. Each drawing was extracted into the project's benches (`signoff sim signoff/channel.toml BENCH` and `signoff sim signoff/comparator.toml energy`), and what it missed went back into the circuit or the next drawing (design notes, from "First drawing of the fourth core" on).
+
+| Drawing | One core with its clock cell / second core, typical | What it missed | Taken |
+|---|---|---|---|
+| 1: core before the circuit was final (2.5 um switch, 2/1.6 um pair, PMOS source reset) | 401 / 285 fJ | 2.66 ns at 5 mV at slow, 0 C; about +1 mV of systematic offset from unequal couplings | no |
+| 2: final circuit, couplings mirrored | 416.8 / 326.3 fJ | 2.72 ns and 4.84 mV at the 3 fC level at slow; decision memory 0.34 mV at fast | no |
+| 3: compact core, 1 um tail, 0.84 um track inverter | 421.7 / 324.4 fJ (399.3 / 310.9 fJ before the tail and inverter) | 2.41 ns at the 3 fC level at slow; track window 5.89 ns at slow, 0 C; decision memory 0.41 mV at fast | no |
+| 4: latch cross pair, idle, restore and phase_2 drivers twice as wide | 452.0 / 330.4 fJ | only the energy rows; 1.99 ns and 2.90 mV at the 3 fC level at slow, step share 0.567 at the 3 fC level at slow, decision memory 0.195 mV at fast, track window 6.48 ns at slow, 0 C | yes |
+
+The energy rows stay unmet. The final schematic alone reads 324.9 fJ for one core with its clock cell and 246.3 fJ for a second core at typical, so no drawing of this circuit reaches 250 and 170 fJ, and the lowest drawn figures, 399.3 and 310.9 fJ, belong to drawing 3 before the wider tail and track inverter, which the delay and kick rows needed. The drawing taken reads 452.0 and 330.4 fJ, 135.5 fJ of it in wiring (bench energy_nodes).
+
