@@ -90,8 +90,10 @@ alterparam level = $&level
 
 * DELAY AND KICKBACK
 * A step of each sign at 25 ns, decided at the rising edge at 40 ns. The delay ends when the expected
-* output is above half vdd and the other below it, both holding until clk falls. The kick is the
-* largest excursion of inp or inn from its value at that edge over the whole period, both edges.
+* output is above half vdd and the other below it, both holding until clk falls. A wrong decision reads
+* as the whole period, 10 ns, so that the delay rows fail on it while a mismatch sample whose offset
+* exceeds the step still gives its offset. The kick is the largest excursion of inp or inn from its
+* value at that edge over the whole period, both edges.
 set steps = ( 0.005 -0.005 )
 foreach step $steps
   alterparam step = $step
@@ -109,13 +111,13 @@ foreach step $steps
   meas tran clock_rise when v(clk)=$&half rise=1 from=39n
   meas tran clock_fall when v(clk)=$&half fall=1 from=41n
   meas tran held find margin at=$&clock_fall
-  let window_end = clock_fall
-  if held <= 0
+  if held > 0
+    meas tran decision when margin=0 rise=last from=$&clock_rise to=$&clock_fall
+    let delay_ns = (decision - clock_rise)*1e9
+  else
     let wrong_decisions = wrong_decisions + 1
-    let window_end = clock_rise + 1p
+    let delay_ns = 10
   end
-  meas tran decision when margin=0 rise=last from=$&clock_rise to=$&window_end
-  let delay_ns = (decision - clock_rise)*1e9
   let inp_error = v(inp) - v(inp_src)
   meas tran inp_start find inp_error at=40n
   meas tran inp_high max inp_error from=40n to=50n

@@ -19,19 +19,21 @@ xdummy_p local_p track local_p local_p sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0
 xdummy_n trim track trim trim sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.04 ps=4.04
 
 * HOLDS
-* About 62 fF each. The pair's channel pulls each hold down by up to 0.2 V as it evaluates, and gives the
-* charge back before the switches close.
-xhold_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=6
-xhold_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=6
+* About 56 fF each, and about 66 fF with the wiring of the drawn core. The pair's channel pulls each hold
+* down by up to 0.2 V as it evaluates, and gives the charge back before the switches close. With 5 by 6 um
+* and the larger pair the step share at the 3 fC level at slow read 0.553 against its 0.55 line.
+xhold_p hold_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5.4
+xhold_n hold_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5.4
 
 * PREAMPLIFIER
-* Two devices a side for the common-centroid quad, 6.4 um2 a side for the stretch offset at slow. W/L of
-* 2.8 a device keeps the delay at the 3 fC level at slow under 2.5 ns with the pair in weak inversion.
-* A 1 um tail took 0.2 ns off that delay against 0.6 um, and 1.5 um only 0.08 ns more.
-xpair_p1 drain_p hold_p source vss sky130_fd_pr__nfet_01v8 w=3 l=1.07 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_p2 drain_p hold_p source vss sky130_fd_pr__nfet_01v8 w=3 l=1.07 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_n1 drain_n hold_n source vss sky130_fd_pr__nfet_01v8 w=3 l=1.07 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpair_n2 drain_n hold_n source vss sky130_fd_pr__nfet_01v8 w=3 l=1.07 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Two devices a side for the common-centroid quad, 10.7 um2 a side for the stretch offset at slow. The pair
+* sets most of the offset, and 6.4 um2 a side read 3.35 mV sigma over 40 samples at slow, 0 C with the cells
+* drawn, over the 3 mV stretch line. A W/L of 4.7 a device keeps the delay at the 3 fC level at slow under
+* 2.5 ns with the pair in weak inversion. A 1 um tail took 0.2 ns off that delay against 0.6 um.
+xpair_p1 drain_p hold_p source vss sky130_fd_pr__nfet_01v8 w=5 l=1.07 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpair_p2 drain_p hold_p source vss sky130_fd_pr__nfet_01v8 w=5 l=1.07 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpair_n1 drain_n hold_n source vss sky130_fd_pr__nfet_01v8 w=5 l=1.07 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpair_n2 drain_n hold_n source vss sky130_fd_pr__nfet_01v8 w=5 l=1.07 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail source evaluate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprecharge_p drain_p restore vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprecharge_n drain_n restore vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -114,6 +114,12 @@ Delay and window at slow with the drawn cells
 Gain over its line at the low-capacitor crossing
    With the fourth comparator in place the gain bench read 111.7 mV/fC at ss, 1.6 V, 0 C with low passives against the 110 mV/fC line (``make crossings``), where the landed comparator at vref 1.1 V had read 105.9. The new comparator loads the shaper output with 33 fF behind 20 kOhm and a 62 fF hold instead of 50 and 100 fF. The CSA feedback capacitor went from 1.3 to 1.36 um square (about 4.2 to 4.5 fF), which read 105.7 mV/fC there and 75.0 mV/fC at slow, with the ENC at that crossing 96.05 against 95.78 e- at 70 C and the baseline shift at fast transistors with high passives and 1.6 V 4.47 against 3.98 mV (scratch ``signoff sim`` runs of the gain, noise and recovery benches).
 
+Offset over the stretch line with the cells drawn
+   The first CI run of the drawn cells read an offset sigma of 3.35 mV at slow, 0 C over 40 samples (3.36 mV at 70 C), over the 3 mV stretch row, where the schematic read 2.35 mV on its own draw of 40 samples. The two draws differ, because the extracted netlist orders its devices differently. The samples of the CI run were run again on their own extracted netlists with one device group changed at a time (same seeds, same draws): a pair of 4 um devices gave 2.96 mV, each sample's offset 0.86 times its earlier value, which is the square root of the area ratio, so the pair sets the offset. Latch inputs of 0.3 um length gave 3.60 mV and a cross-coupled pair of the earlier width 4.10 mV. The pair is now four devices of 5/1.07 um, 10.7 um2 a side, which costs about 0.2 ns at the 3 fC level at slow (2.21 against 1.99 ns in the same test).
+
+Holds shrunk for the larger pair, and resolution at fast
+   With the 5 um pair the step share at the 3 fC level at slow read 0.553 against its 0.55 line, and the holds went from 5 by 6 to 5 by 5.4 um (about 56 fF), which read 0.570 and put the delay there at 2.39 ns. The resolution row, met at fast with the 3 um pair on the drawn cells before the CSA feedback capacitor grew, read 1 of 29 wrong at fast in the first CI run and 2 with the 5 um pair. Each is the first miss after a run of hits: the threshold line reaches only about 0.8 mV of its step by that decision, and the drawn comparator leans 0.3 to 0.5 mV toward hits at fast. Splitting the decision-detect gate's PMOS stack into two mirrored halves took 0.16 mV of that lean away and one wrong decision, but was not drawn in the time left; the row stays pending (runs/comparator_redesign.md, "Resolution at fast").
+
 Counter
 -------
 

@@ -117,7 +117,8 @@ set vss_x 5.0
 set vdd_x 5.45
 set pair_base [expr {$switch_top + 0.56}] ;# keeps the pair's tap implant off the switch n-well
 set supply_link [expr {$pair_base - 0.25}]
-set pair_half [half_height nfet 3]
+set pair_width 5
+set pair_half [half_height nfet $pair_width]
 set lower_y [expr {$pair_base + $pair_half}]
 set pair_middle [expr {$pair_base + 2 * $pair_half}]
 set upper_y [expr {$pair_middle + $pair_half}]
@@ -128,9 +129,9 @@ set phase_pads [expr {$device_base + 0.515}]
 set source_strip 1.93
 set drain_strip 0.57
 set riser_x 0.9
-set upper_contacts [list [expr {$pair_middle + 0.535}] [expr {$pair_middle + 3.415}]]
+set upper_contacts [list [expr {$upper_y - 1.595}] [expr {$upper_y + 1.285}]]
 set lower_gates [expr {$pair_base + 0.51}]
-set upper_gates [expr {$pair_middle + 3.75}]
+set upper_gates [expr {$pair_top - 0.51}]
 
 # Hold crossing band above the pair
 set shield_low [expr {$pair_top + 0.44}]
@@ -239,7 +240,7 @@ foreach {name x y contact} [list \
     pair_n2 -1.25 $upper_y top \
     pair_p2 1.25 $upper_y top \
     pair_dummy_upper_right 3.75 $upper_y top] {
-    mos $name nfet $x $y 3 1.07 $contact
+    mos $name nfet $x $y $pair_width 1.07 $contact
 }
 
 # Dummy terminals to their rings
@@ -341,8 +342,8 @@ set iso_y $device_base
 set hold_y [expr {$iso_y + 5.5}]
 mim isolate_cp [expr {-$iso_x - 5.76}] $iso_y 1 3.9 3.9
 mim isolate_cn $iso_x $iso_y 0 3.9 3.9
-mim hold_p [expr {-$hold_x - 6.86}] $hold_y 1 5 6
-mim hold_n $hold_x $hold_y 0 5 6
+mim hold_p [expr {-$hold_x - 6.86}] $hold_y 1 5 5.4
+mim hold_n $hold_x $hold_y 0 5 5.4
 
 # Top plates to the local bar and the hold trunks on metal4
 set local_landing $local_bar

@@ -29,8 +29,8 @@ TRACK_WINDOW = 7e-9
 CLOCK_PERIOD = 10e-9
 
 # COMPARATOR NOISE
-# kT/C of the two 62 fF holds, an estimate: the preamplifier's own noise in the decision is not simulated.
-HOLD_CAPACITANCE = 62e-15
+# kT/C of the two 56 fF holds, an estimate: the preamplifier's own noise in the decision is not simulated.
+HOLD_CAPACITANCE = 56e-15
 BOLTZMANN = 1.380649e-23
 
 

@@ -75,7 +75,7 @@ The rows resolution, delay_3fc, kick_3fc and offset_3fc in signoff/channel.toml 
 The design review after attempt 3 found one cause under every unmet row: the holds followed their pins too slowly. A track window of about 4.4 ns closed only about 32 % of a step at slow, 0.86 V. The fourth attempt is built around that share, with vref raised from 0.9 to 1.1 V so that the PMOS switch keeps its gate drive down to the 3 fC level.
 
 - comparator_clock: idle falls on the rising clock edge and rises when every core's undecided has fallen, or when clk falls if one has not, so the evaluation ends on the decision. restore follows idle through one inverter and turns off the precharge. phase_2 follows restore through an inverter whose pull-up is three stacked PMOS of 0.3 um length, so it rises about 0.5 ns late. evaluate is NOR(idle, phase_2) and trackb is NAND(idle, phase_2), so the tails turn on only after the switches have opened, and the switches close only after the drains and the common source have been restored and the holds have their charge back (the interlock).
-- comparator_core: 20 kOhm into 33 fF on each input, PMOS switches of 3/0.15 um with their wells on the local node, dummies of 1.8/0.15 um on track, holds of about 62 fF, a pair of four 3/1.07 um devices in a common-centroid quad, a 0.6/0.15 um tail on evaluate, a PMOS precharge on restore, an NMOS follower that lifts the common source to about vdd less a threshold while idle is high, a latch with 2/0.15 um PMOS inputs, and a NOR of the outputs for undecided. The shaper side's local node is the port trim.
+- comparator_core, as first screened: 20 kOhm into 33 fF on each input, PMOS switches of 3/0.15 um with their wells on the local node, dummies of 1.8/0.15 um on track, holds of about 62 fF, a pair of four 3/1.07 um devices in a common-centroid quad, a 0.6/0.15 um tail on evaluate, a PMOS precharge on restore, an NMOS follower that lifts the common source to about vdd less a threshold while idle is high, a latch with 2/0.15 um PMOS inputs, and a NOR of the outputs for undecided. The shaper side's local node is the port trim. The drawn cells then asked for a 1 um tail, a 0.84 um track inverter, a cross-coupled pair and clock path twice as wide, a pair of 5/1.07 um devices for the stretch offset and holds of about 56 fF (below).
 
 ### Screening
 
@@ -126,14 +126,28 @@ The schematic alone therefore takes more than the 250 fJ of the budget before an
 
 ### Drawn
 
-The cells were drawn four times. Each drawing was extracted into the project's benches (`signoff sim signoff/channel.toml BENCH` and `signoff sim signoff/comparator.toml energy`), and what it missed went back into the circuit or the next drawing (design notes, from "First drawing of the fourth core" on).
+The cells were drawn five times. Each drawing was extracted into the project's benches (`signoff sim signoff/channel.toml BENCH` and `signoff sim signoff/comparator.toml energy`), and what it missed went back into the circuit or the next drawing (design notes, from "First drawing of the fourth core" on).
 
 | Drawing | One core with its clock cell / second core, typical | What it missed | Taken |
 |---|---|---|---|
 | 1: core before the circuit was final (2.5 um switch, 2/1.6 um pair, PMOS source reset) | 401 / 285 fJ | 2.66 ns at 5 mV at slow, 0 C; about +1 mV of systematic offset from unequal couplings | no |
 | 2: final circuit, couplings mirrored | 416.8 / 326.3 fJ | 2.72 ns and 4.84 mV at the 3 fC level at slow; decision memory 0.34 mV at fast | no |
 | 3: compact core, 1 um tail, 0.84 um track inverter | 421.7 / 324.4 fJ (399.3 / 310.9 fJ before the tail and inverter) | 2.41 ns at the 3 fC level at slow; track window 5.89 ns at slow, 0 C; decision memory 0.41 mV at fast | no |
-| 4: latch cross pair, idle, restore and phase_2 drivers twice as wide | 452.0 / 330.4 fJ | only the energy rows; 1.99 ns and 2.90 mV at the 3 fC level at slow, step share 0.567 at the 3 fC level at slow, decision memory 0.195 mV at fast, track window 6.48 ns at slow, 0 C | yes |
+| 4: latch cross pair, idle, restore and phase_2 drivers twice as wide | 452.0 / 330.4 fJ | offset sigma 3.35 mV at slow, 0 C over 40 samples against the 3 mV stretch line; 1 of 29 decisions of 1 mV wrong at fast (first CI run, at eb22188) | no |
+| 5: pair of 5/1.07 um devices, holds of about 56 fF | 492.9 / 377.8 fJ | 2 of 29 decisions of 1 mV wrong at fast; 2.39 ns at the 3 fC level at slow, step share 0.570 there | yes |
 
-The energy rows stay unmet. The final schematic alone reads 324.9 fJ for one core with its clock cell and 246.3 fJ for a second core at typical, so no drawing of this circuit reaches 250 and 170 fJ, and the lowest drawn figures, 399.3 and 310.9 fJ, belong to drawing 3 before the wider tail and track inverter, which the delay and kick rows needed. The drawing taken reads 452.0 and 330.4 fJ, 135.5 fJ of it in wiring (bench energy_nodes).
+The energy rows stay unmet. The final schematic alone reads 360.7 fJ for one core with its clock cell and 287.4 fJ for a second core at typical, so no drawing of this circuit reaches 250 and 170 fJ, and the lowest drawn figures, 399.3 and 310.9 fJ, belong to drawing 3 before the wider tail and track inverter, which the delay and kick rows needed. The drawing taken reads 492.9 and 377.8 fJ (`signoff sim signoff/comparator.toml energy --corner typical`); the datasheet gives it by node.
+
+### Resolution at fast
+
+The resolution row is not met at fast. Its first decision after a step from hits to misses goes wrong: the threshold line behind 10 kOhm and 100 fF, loaded by the comparator's input network, reaches only about 0.8 mV of its 1 mV step by that decision, the holds close part of the rest, and the drawn comparator leans about 0.3 to 0.5 mV toward hits at fast (about 0.25 mV on the schematic, where the decision-detect gate's PMOS stack puts only outn next to the falling undecided node). Four attempts are recorded:
+
+| Attempt | Wrong of 29 at fast | Run |
+|---|---|---|
+| Drawing 4, pair of 3 um devices | 1 | CI run at eb22188 |
+| Pair of 5 um devices, holds of about 62 fF | 2 | `signoff sim signoff/channel.toml resolution --corner fast` |
+| The same, decision-detect stack split into two mirrored halves of 0.42 um | 1 | the extracted netlist of that run with the stack replaced, run again in `ngspice` (the bias toward hits fell by 0.16 mV) |
+| Drawing 5, pair of 5 um devices, holds of about 56 fF | 2 | `signoff sim signoff/channel.toml resolution --corner fast` |
+
+The larger pair was kept, because the offset stretch row is a row of the specification that was met before this step. Typical and slow decide every 1 mV difference right.
 
