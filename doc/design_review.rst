@@ -186,7 +186,7 @@ The model, its block decks and the yield bench were reviewed by reading them aga
 Review of the second phase plan
 -------------------------------
 
-The plan for power headroom, threshold trim and a second threshold was reviewed before design work against the specification, the plan, the locked limits, the built circuits and the datasheet. The first step, a comparator and a bias that make room, is under way. The bias, the split of the supply by block and the detector-current bench are built. The comparator redesign is not, and its rows stand on the pending list with three recorded attempts (runs/comparator_redesign.md). The trim, the configuration chain and the second threshold come in the later steps.
+The plan for power headroom, threshold trim and a second threshold was reviewed before design work against the specification, the plan, the locked limits, the built circuits and the datasheet. The first step, a comparator and a bias that make room, is built: the bias, the split of the supply by block, the detector-current bench and, at the fourth attempt, the comparator split into a clock cell and a core (the review that follows below). Its energy rows and the power budget stay on the pending list with the recorded attempts (runs/comparator_redesign.md). The trim, the configuration chain and the second threshold come in the later steps.
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +198,8 @@ The plan for power headroom, threshold trim and a second threshold was reviewed 
      - Covered by
    * - Finding 14. The comparator spends about 445 fJ a decision, so two thresholds would draw about 171 uW against the 140 uW limit.
      - high
-     - The channel bench now feeds each block from its own supply source and prints each block's power and the comparator's energy a decision. A redesign split into a clock cell and a core was drawn and extracted, but it drew 466 fJ for one core with the clock and 395 fJ for a second core (runs/comparator_redesign.md), so it was not taken. The bias references were cut instead (finding 19 below).
-     - Locked row ``power`` and project row ``power_budget`` (at most 100 uW at typical, pending at 115.47 uW in the CI run at d02343f) from the ``channel`` bench; ``comparator_energy`` on the pending list.
+     - The channel bench feeds each block from its own supply source and prints each block's power and the comparator's energy a decision. The third attempt at a split comparator drew 466 fJ for one core with the clock and 395 fJ for a second core and was not taken. The bias references were cut (finding 19 below). The fourth attempt was taken for its tracking, delay and resolution, but it draws 492.9 fJ for one core with its clock cell and 377.8 fJ for a second core, extracted (360.7 and 287.4 fJ as a schematic), so two thresholds do not fit yet (finding 26 below).
+     - Locked row ``power`` and project row ``power_budget`` (at most 100 uW at typical, pending) from the ``channel`` bench; ``comparator_energy`` and ``second_core_energy`` in the comparator configuration, pending.
    * - Finding 15. A trim current into one comparator would move the other threshold through the shaper's output impedance.
      - high
      - Not built yet. The trim DAC comes with the next step.
@@ -210,8 +210,8 @@ The plan for power headroom, threshold trim and a second threshold was reviewed 
      - ``trim_dac`` on the pending list.
    * - Finding 17. The PMOS track switch stops conducting at the second threshold's level, so the comparator loses its drive there.
      - high
-     - Not fixed in the landed comparator, which makes no decision at the 3 fC level at any corner. CMOS switches and cascoded pairs reached the level on the schematic in the redesign attempts, at the cost of energy and 1 mV resolution (runs/comparator_redesign.md).
-     - Project rows ``delay_3fc``, ``delay_3fc_temps``, ``kick_3fc`` and ``kick_3fc_temps`` from the ``three_fc`` bench, all pending. The offset row at that level (``offset_3fc``) comes with the redesigned core and is on the pending list.
+     - The shaper baseline moved to 1.1 V, so the 3 um PMOS switches of the fourth attempt keep a source-gate voltage of at least 0.77 V down to the 3 fC level at the corners (finding 24 below).
+     - Project rows ``delay_3fc``, ``delay_3fc_temps``, ``kick_3fc``, ``kick_3fc_temps`` and ``offset_3fc`` from the ``three_fc`` bench, met (finding 24 below).
    * - Finding 18. A configuration chain reset by rst_n would lose the trim at every frame.
      - medium
      - Not built yet. The chain comes with the next step.
@@ -234,8 +234,8 @@ Review of the drawn comparator, the model and the yield
      - Covered by
    * - Finding 20. Near the threshold the slow corner decided erratically, and in a held-out run the count fell as the charge rose.
      - high
-     - Cause found, not yet designed out. Every clock period disturbs each hold by a few fC, and the part that has not settled through the isolation resistor by the next decision depends on the source behind the pin. The nominal comparator therefore has an offset of +1.20 and +2.27 mV at typical and slow with the shaper on inn (offset bench, extracted), and decides 2, 5 and 2 of 29 decisions of 1 mV wrong at typical, slow and fast. In noise-free eight-pulse runs at slow the comparator followed the sign of its held difference at every one of 213 decisions a run, and the falling count was not reproduced (runs/comparator_redesign.md).
-     - Project row ``resolution`` from the ``resolution`` bench at every corner, pending.
+     - Corrected by finding 27: the falling count came from the 0.5 ns maximum time step of the held-out decks, and with 50 ps the noise-free counts rise monotonically with the charge, so the comparator was never erratic. What was left is the lag of finding 23. The landed comparator's holds closed only about a third of each step in a window, so it read a nominal offset of +1.20 and +2.27 mV at typical and slow in a bench that ramped 1 mV a clock, and decided 2, 5 and 2 of 29 decisions of 1 mV wrong at typical, slow and fast, each the first decision after a step. The fourth attempt designs the lag out (finding 23 below).
+     - Project row ``resolution`` from the ``resolution`` bench at every corner, met at typical and slow and pending at fast (finding 23 below).
    * - Finding 21. The model's S-curve has not been checked against the transistors.
      - medium
      - Not built yet. It comes with the trim step.
@@ -244,3 +244,75 @@ Review of the drawn comparator, the model and the yield
      - medium
      - Not built yet, as above.
      - ``count_rate`` on the pending list.
+
+Review after the bias cut and three comparator attempts
+-------------------------------------------------------
+
+The review found one cause under every unmet comparator row: the holds followed their pins too slowly. The fourth attempt, split into comparator_clock and comparator_core, is built around that cause and replaces the comparator (runs/comparator_redesign.md, "Attempt 4").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Finding 23. A track window of about 4.4 ns closed only about 32 % of a step at slow, 0.86 V, which decided the first 1 mV decision after a step wrong, read as about 2 mV of nominal offset in a ramped offset bench, and put the effective threshold 14 % above the one set at slow.
+     - high
+     - The clock cell ends each evaluation when every core has decided and closes the switches once the cores are restored, so the window is at least 6.33 ns at slow (extracted). 3 um PMOS switches at the raised baseline feed 56 fF holds behind 20 kOhm and 33 fF. The offset benches ramp 0.3 mV a clock instead of 1 mV.
+     - Project rows ``track_share``, ``step_share`` and ``step_share_3fc`` (at least 0.95, 0.55 and 0.55) from the ``tracking`` bench at every corner: 1.004, 0.996 and 0.989; 0.815, 0.732 and 0.868; and 0.740, 0.570 and 0.835 at typical, slow and fast in the CI run at 4f87051. Row ``resolution``: 0, 0 and 2 wrong decisions of 29 at typical, slow and fast in the same run, pending at fast with four recorded attempts (runs/comparator_redesign.md, "Resolution at fast"). Row ``clock_track_window`` in the comparator configuration: 7.61, 6.33 and 8.18 ns at worst at typical, slow and fast. The transistor S-curve of finding 21 comes with the trim step (``s_curve_transistors`` on the pending list).
+   * - Finding 24. With vref at 1.1 V the landed comparator reached the 3 fC level, but the 4 fC linearity at slow transistors with low passives read 11.03 % against 10 %.
+     - high
+     - vref is 1.1 V in every bench, the README's bench conditions and the datasheet's pin table. The shaper OTA's compensation capacitor went from about 300 to 130 fF, which took that linearity to 7.48 % with the landed comparator (design notes, "Shaper OTA out of headroom at 1.1 V").
+     - Rows ``delay_3fc``, ``delay_3fc_temps``, ``kick_3fc``, ``kick_3fc_temps`` and ``offset_3fc`` from the ``three_fc`` bench: delay 2.15, 2.39 and 2.03 ns and kick 2.12, 2.78 and 1.98 mV at typical, slow and fast, 2.07 ns and 2.23 mV at slow, 70 C, and an offset sigma of 2.36 mV over 40 samples at slow, 0 C, in the CI run at 4f87051. Rows ``linearity_4fc``, ``gain`` and ``stability`` at every corner in the same run, and at the crossings (runs/crossings.md): met at the three crossings, the gain at slow_low at 105.7 mV/fC after the CSA feedback capacitor grew to 1.36 um (design notes, "Gain over its line at the low-capacitor crossing"). At slow_low, where the 3 fC level falls to 0.775 V, the rows at that level miss (3.58 ns, step share 0.347); they are not rows of the crossings, and runs/crossings.md records them.
+   * - Finding 25. The switches reconnected while the pair still returned its charge, so 0.5 to 1.5 fC passed through each switch every period.
+     - medium
+     - The interlock: the switches close only when phase_2 rises, about 0.5 ns after restore has turned the precharge on and the follower has lifted the common source, and the tails turn on only after the switches have opened.
+     - Row ``clock_gap`` (at least 0 ps, two cores as load) in the comparator configuration: 118, 178 and 90 ps at worst at typical, slow and fast. Row ``decision_memory`` (at most 0.3 mV) from the ``tracking`` bench: 0.035, 0.118 and 0.169 mV at typical, slow and fast. The planted fault ``comparator_clock`` ties the evaluate gate's second input to idle and fails ``clock_gap``.
+   * - Finding 26. The energy sat in switching wiring: 446 fJ extracted against 302 fJ on the schematic for the landed comparator.
+     - high
+     - Not met. The schematic of the fourth attempt alone takes 360.7 fJ a decision at typical, over the 250 fJ of the budget before any wiring, and five drawings of its cells took 399.3 to 492.9 fJ for one core with its clock cell (runs/comparator_redesign.md). The energy is given by node for the schematic and the extraction in the datasheet.
+     - Rows ``comparator_energy`` and ``second_core_energy`` in the comparator configuration and ``power_budget`` in the channel's, pending with the five drawings and their figures (runs/comparator_redesign.md).
+   * - Finding 27. The erratic counts of finding 20 came from a maximum time step of 0.5 ns.
+     - high
+     - Every bench that judges a decision within a few mV of the threshold runs with a maximum step of 50 ps or less: resolution (20 ps), tracking (50 ps), three_fc and offset (50 ps over the ramp), delay and comparator_decision (20 ps). The channel and leakage benches judge 1 fC pulses at twice the threshold and keep 0.5 ns.
+     - The ``resolution`` and ``tracking`` rows above. The S-curve bench of finding 21 comes with the trim step.
+   * - Finding 28. A second core smaller than the first would save nothing, because both carry the same baseline spread and trim range.
+     - medium
+     - The second threshold will use a second instance of comparator_core. The energy bench runs two identical cores on one clock cell.
+     - Row ``second_core_energy`` (pending, above), and the offset rows, which hold for every instance of the core.
+
+Review of the fourth comparator
+-------------------------------
+
+Cases met while settling and drawing the fourth attempt, each run before it was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The SR latch loads the output that sets it differently from the one that resets it, depending on its state, so a run of hits helped the next hit: 0.41 mV of decision memory at fast on the drawn cells.
+     - medium
+     - The latch's cross-coupled pair is twice as wide, which regenerates with less regard to that load (0.21 mV). Two inverters between each output and the SR latch removed it (0.012 mV) but cost about 0.2 ns at slow.
+     - Row ``decision_memory`` at every corner (above), and at the crossings (runs/crossings.md).
+   * - With the cells drawn, the 40-sample offset sigma at slow, 0 C read 3.35 mV, over the 3 mV stretch row, where the schematic's own draw read 2.35 mV.
+     - high
+     - The CI run's samples were run again with one device group changed at a time, same seeds: the pair sets the offset (each sample's offset scaled by the square root of the area ratio). The pair is four 5/1.07 um devices, 10.7 um2 a side, and the holds shrank to about 56 fF to keep the step share (design notes, "Offset over the stretch line with the cells drawn").
+     - Locked rows ``offset`` and ``offset_stretch`` and project row ``offset_both_temps``: 2.66 and 2.81 mV at slow, 0 and 70 C, in the CI run at 4f87051.
+   * - A bench step that follows a decision on a zero difference sees a window shortened by metastability, and the first step-share bench read 0.446 at slow for that reason.
+     - low
+     - The step follows a clear miss. A near-threshold input in the channel can still leave one short window after a metastable decision.
+     - Row ``step_share_3fc``; not covered for the metastable case.
+   * - At fast and at the fast crossings the comparator decides 1 or 2 of 29 decisions of 1 mV wrong, each the first miss after a run of hits: the threshold line reaches only about 0.8 mV of its step by that decision, and the drawn comparator leans 0.3 to 0.5 mV toward hits.
+     - high
+     - Not fixed. A decision-detect gate split into two mirrored PMOS stacks took 0.16 mV of the lean away and one wrong decision in an edited netlist, and is the next change to draw. The larger pair that the stretch offset needed made the row worse by one decision.
+     - Row ``resolution`` at fast, pending with four recorded attempts (runs/comparator_redesign.md, "Resolution at fast"), and runs/crossings.md, "Misses left".
+   * - At slow_low the 3 fC level falls to 0.775 V at 0 C, where the PMOS switch and the pair are both near threshold: 3.58 ns and a step share of 0.347.
+     - medium
+     - None yet. A CMOS track switch is the fix to try with the second threshold.
+     - runs/crossings.md, "Misses left".

@@ -10,27 +10,28 @@ jorphotonchannel is one pixel channel of a photon-counting X-ray readout chip, i
 
 | Block | Implementation | Area |
 |---|---|---|
-| CSA | NMOS input device (40/0.15 um, 20 uA), folded cascode, 4.2 fF MIM feedback, Krummenacher reset with a 12.5 nA tail and a 5 to 1 quiescent cancel | not drawn |
+| CSA | NMOS input device (40/0.15 um, 20 uA), folded cascode, 4.5 fF MIM feedback, Krummenacher reset with a 12.5 nA tail and a 5 to 1 quiescent cancel | not drawn |
 | Shaper | CR-RC of gain 1.5, 71 fF and 470 kOhm into a five-transistor OTA with a 6 uA tail and 46 fF across 720 kOhm | not drawn |
-| Comparator | 20 kOhm and 50 fF input isolation, PMOS track switches onto 100 fF holds, dynamic NMOS preamplifier, cross-coupled latch | 798 um2 (22.22 by 35.92 um), drawn |
+| Comparator clock cell | self-timed phase generator for one or two cores: evaluation ends when every core has decided, the track switches close only after the cores are restored | 55.8 um2 (7.38 by 7.56 um), drawn |
+| Comparator core | 20 kOhm and 33 fF input isolation with the port trim on the shaper side, 3 um PMOS track switches with dummies onto 56 fF holds, dynamic NMOS preamplifier, cross-coupled latch, decision detect | 906.6 um2 (29.54 by 30.69 um), drawn |
 | SR latch | two NOR gates | 33.1 um2 (6.85 by 4.84 um), drawn |
 | Counter | synthesisable SystemVerilog, re-armed after three low samples of hit, saturating at 4095 | routed in the stock OpenROAD flow |
 
-| Comparator | SR latch |
-|---|---|
-| ![Comparator layout](comparator_layout.png) | ![SR latch layout](sr_latch_layout.png) |
+| Comparator core | Comparator clock cell | SR latch |
+|---|---|---|
+| ![Comparator core layout](comparator_core_layout.png) | ![Comparator clock cell layout](comparator_clock_layout.png) | ![SR latch layout](sr_latch_layout.png) |
 
 ## Pins
 
 | Pin | Type | Direction | Allowed range | Notes |
 |---|---|---|---|---|
 | in | analog | input | 0 to 4 fC a pulse, collected electrons drawn out of the pin | detector of 150 fF; linear within 10 % up to 4 fC |
-| clk | digital | input | 100 MHz, 0 to vdd | the comparator evaluates while clk is high; the counter samples hit at each rising edge |
+| clk | digital | input | 100 MHz, 0 to vdd, 50 % duty | the comparator evaluates from each rising edge until it has decided, and no later than the falling edge; the counter samples hit at each rising edge |
 | ib_csa | bias current | input | 250 nA into the pin | CSA input device (20 uA) and folded cascode |
 | ib_fb | bias current | input | 250 nA into the pin | divided by 20 inside for the 12.5 nA reset tail |
 | ib_sh | bias current | input | 250 nA into the pin | shaper OTA tail (6 uA) |
-| vref | analog voltage | input | 0.9 V | shaper reference; the shaper output rests near it and falls by the pulse |
-| vth | analog voltage | input | 0.84 to 0.90 V | threshold; a hit is a held shaper output below vth. Characterised at the baseline less half a 1 fC peak, 0.853 to 0.862 V |
+| vref | analog voltage | input | 1.1 V | shaper reference; the shaper output rests near it and falls by the pulse |
+| vth | analog voltage | input | 0.77 to 1.06 V | threshold; a hit is a held shaper output below vth. Characterised at the baseline less half a 1 fC peak (1.046 to 1.054 V) and at three 1 fC peaks under the baseline (0.775 to 0.855 V) |
 | hit | digital | output | 0 to vdd | the held decision, one clock period a decision |
 | rst_n | digital | input | 0 to vdd | synchronous, active low, in the clk domain |
 | shutter | digital | input | 0 to vdd | counting is enabled while high |
@@ -54,45 +55,73 @@ The three corners below are typical (tt, 1.8 V, 27 C), slow (ss, 1.6 V, 0 C, res
 
 ## Electrical characteristics
 
-Every figure comes from the sign-off run of the clean-clone CI run at d02343f on 2026-12-26 (`signoff run signoff/channel.toml` and `signoff run signoff/comparator.toml`, whole). The source column says what was simulated. "Extracted" means the comparator and SR latch as their extracted layouts with the CSA and shaper as schematics, because the CSA and shaper are not drawn yet. "Model" means the Python model of the channel, fed by block simulations of the same corner. The ENC is a .noise estimate, because ngspice has no periodic noise analysis.
+Every figure comes from the sign-off run of the clean-clone CI run at 4f87051 on 2026-12-26 (`signoff run signoff/channel.toml` and `signoff run signoff/comparator.toml`, whole). The source column says what was simulated. "Extracted" means the comparator's clock cell and core and the SR latch as their extracted layouts with the CSA and shaper as schematics, because the CSA and shaper are not drawn yet. "Model" means the Python model of the channel, fed by block simulations of the same corner. The ENC is a .noise estimate, because ngspice has no periodic noise analysis.
 
 | Parameter | Conditions | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|---|
 | Counts of four 1 fC pulses | threshold at half the nominal peak | 4 | 4 | 4 | 4 | extracted, counter routed |
 | Counts in a 400 ns quiet window | same | 0 | 0 | 0 | 0 | extracted, counter routed |
-| Conversion gain | shaper output, read before rising clock edges | 85.9 | 73.9 | 96.8 | 50 to 110 mV/fC | extracted as load |
-| ENC | 0 C / 70 C | 86.6 / 94.2 | 86.2 / 95.2 | 88.3 / 91.9 | at most 150 e- (stretch 100) | extracted as load, .noise estimate |
-| Power | 1.8 V, 27 C, 100 MHz, counter running | 115.47 | | | at most 140 uW (second phase budget 100) | extracted, counter routed |
-| Comparator offset sigma | threshold level, 40 samples, 0 C / 70 C | | 2.41 / 2.63 | | at most 5 mV (stretch 3) | extracted |
-| Comparator delay | 5 mV at the threshold level, worse polarity, 0 C / 70 C | | 1.85 / 1.67 | | at most 2.5 ns | extracted |
-| Kickback | inn and inp, whole decision period | 1.37 | 1.59 | 1.28 | at most 5 mV | extracted |
+| Conversion gain | shaper output, read before rising clock edges | 88.6 | 75.0 | 100.9 | 50 to 110 mV/fC | extracted as load |
+| ENC | 0 C / 70 C | 86.5 / 94.4 | 87.7 / 97.2 | 86.9 / 91.4 | at most 150 e- (stretch 100) | extracted as load, .noise estimate |
+| Power | 1.8 V, 27 C, 100 MHz, counter running | 120.75 | | | at most 140 uW (second phase budget 100, not met) | extracted, counter routed |
+| Comparator offset sigma | threshold level, 40 samples, 0 C / 70 C | | 2.66 / 2.81 | | at most 5 mV (stretch 3) | extracted |
+| Comparator offset sigma | three 1 fC peaks under the baseline, 40 samples, 0 C | | 2.36 | | at most 5 mV | extracted |
+| Comparator delay | 5 mV at the threshold level, worse polarity, 0 C / 70 C | | 1.55 / 1.49 | | at most 2.5 ns | extracted |
+| Comparator delay | 5 mV three 1 fC peaks under the baseline, worse polarity (slow at 0 C / 70 C) | 2.15 | 2.39 / 2.07 | 2.03 | at most 2.5 ns | extracted |
+| Kickback | inn and inp, whole decision period, threshold level | 1.82 | 1.96 | 1.88 | at most 5 mV | extracted |
+| Kickback | same, three 1 fC peaks under the baseline | 2.12 | 2.78 | 1.98 | at most 5 mV | extracted |
+| Held share of a 1 fC peak | threshold level | 1.004 | 0.996 | 0.989 | at least 0.95 | extracted |
+| Share of a 10 mV step closed in one track window | threshold level / 3 fC level | 0.815 / 0.740 | 0.732 / 0.570 | 0.868 / 0.835 | at least 0.55 | extracted |
+| Decision memory | flip point after five hits less after five misses | 0.035 | 0.118 | 0.169 | at most 0.3 mV | extracted |
+| Decisions of 1 mV decided wrong | threshold level, runs of five after runs of the opposite decision, of 29 | 0 | 0 | 2 | 0 (not met at fast, pending) | extracted |
+| Track window | two cores, from the switches closing to the next rising edge, 0 C | 7.61 | 6.33 | 8.19 | at least 6 ns | extracted, comparator alone |
 | Shaper baseline sigma | 40 samples, 0 C / 70 C | | 2.88 / 2.84 | | at most 4 mV | extracted as load |
-| Baseline shift | after twenty 1 fC pulses 500 ns apart | 0.74 | 2.74 | 1.11 | at most 5 mV | extracted as load |
-| 4 fC linearity | gain at 4 fC against 1 fC | 3.21 | 0.38 | 8.70 | at most 10 % | extracted as load |
-| Pile-up | hits of a 1 fC pulse 500 ns after 4 fC | 8 | 5 | 8 | at least 1 | extracted |
-| CSA phase margin | 150 fF detector | 100.6 | 90.5 | 123.5 | at least 45 deg | comparator extracted as load |
-| Shaper phase margin | | 93.1 | 94.6 | 90.6 |
+| Baseline shift | after twenty 1 fC pulses 500 ns apart | 0.01 | 3.09 | 0.71 | at most 5 mV | extracted as load |
+| 4 fC linearity | gain at 4 fC against 1 fC | 4.67 | 1.75 | 6.32 | at most 10 % | extracted as load |
+| Pile-up | hits of a 1 fC pulse 500 ns after 4 fC | 7 | 5 | 6 | at least 1 | extracted |
+| CSA phase margin | 150 fF detector | 98.8 | 89.2 | 121.3 | at least 45 deg | comparator extracted as load |
+| Shaper phase margin | | 98.1 | 100.2 | 95.4 | at least 45 deg | comparator extracted as load |
 | Detector current, sunk | largest DC current with one count per 1 fC pulse and an empty quiet window | 10 | 10 | 10 | at least 10 nA | extracted |
 | Detector current, sourced | same, current into in | 2 | 2 | 2 | | extracted |
-| Decisions of 1 mV decided wrong | threshold level, runs of five after runs of the opposite decision, of 29 | 2 | 5 | 2 | 0 (not met, pending) | extracted |
-| Comparator delay at the 3 fC level | 5 mV, inputs three 1 fC peaks under the baseline, 70 C at slow | no decision | 4.19 (0 C: no decision) | no decision | at most 2.5 ns (not met, pending) | extracted | at least 45 deg | comparator extracted as load |
 
 ## Power by block
 
-The channel bench feeds each block's supply pin from its own zero-volt source and averages each current over the 400 ns quiet window, with the 100 MHz clock running and the routed counter on the same supply (CI run at d02343f, typical, 1.8 V, 27 C, comparator and SR latch extracted, CSA and shaper as schematics). The clean-clone CI run at ef1f099 read the same power of every block to the last printed digit.
+The channel bench feeds each block's supply pin from its own zero-volt source and averages each current over the 400 ns quiet window, with the 100 MHz clock running and the routed counter on the same supply (CI run at 4f87051, typical, 1.8 V, 27 C, comparator cells and SR latch extracted, CSA and shaper as schematics).
 
 | Block | Power (uW) | Share |
 |---|---|---|
 | Bias ports (three currents of 250 nA with their source resistance) | 1.43 | 1.2 % |
-| csa_amp (input branch, folded cascode and its references) | 41.55 | 36.0 % |
+| csa_amp (input branch, folded cascode and its references) | 41.55 | 34.4 % |
 | csa_feedback (reset tail and reference) | 0.15 | 0.1 % |
-| Shaper | 10.92 | 9.5 % |
-| Comparator with its clock buffer | 44.58 | 38.6 % |
-| SR latch | 0.002 | 0.0 % |
-| Counter, routed, on kit cells | 16.84 | 14.6 % |
-| Total | 115.47 | |
+| Shaper | 11.18 | 9.3 % |
+| Comparator, clock cell and core | 49.60 | 41.1 % |
+| SR latch | 0.003 | 0.0 % |
+| Counter, routed, on kit cells | 16.84 | 13.9 % |
+| Total | 120.75 | |
 
-The comparator decides once a clock period, so it spends 445.8 fJ a decision (its power over 100 MHz). The bias references, that is the three ports and the reference branches inside the CSA, draw 2.45 uW together, against 18.65 uW before they were cut (scratch operating points of the schematic at typical, not part of the CI run). The second phase budgets 100 uW for one threshold with its trim, and the comparator's 25 uW line in that budget is not met yet (runs/comparator_redesign.md).
+The comparator decides once a clock period, so its power over 100 MHz is its energy a decision, 496.0 fJ here. The second phase budgets 100 uW for one threshold with its trim, and the comparator's 25 uW line in that budget is not met (runs/comparator_redesign.md).
+
+## Comparator energy
+
+The comparator decides once a clock period. Its energy a decision is the charge that the clock cell and the core draw from vdd over twenty periods, times vdd, over twenty, with quiet misses at the threshold level, an SR latch as load and 0.5 fF on each line between the cells (bench energy of signoff/comparator.toml). A second core on the same clock cell, deciding the other way every period, adds the second figure. By node, every device with a terminal on vdd is fed from the zero-volt source of its group, named by the net on its other terminal (bench energy_nodes, benches/energy_by_node.py). The wiring line is the sum over the extracted capacitors of capacitance times vdd times swing, and is spread over the groups above it. Both at typical, 1.8 V, 27 C.
+
+| Group (what the supply charges) | Schematic | Extracted |
+|---|---|---|
+| Drains (precharge PMOS) | 88.6 | 109.1 |
+| Common source (source follower) | 68.8 | 81.8 |
+| Latch (inputs and cross-coupled pair) | 37.3 | 56.6 |
+| Decision detect (undecided) | 16.5 | 24.1 |
+| Switch drive (track and trackb) | 49.3 | 71.4 |
+| Clock cell logic | 99.8 | 148.8 |
+| Total, one core with its clock cell (fJ) | 360.2 | 491.8 |
+| Of which wiring (fJ) | 0 | 142.9 |
+
+| Figure | Schematic | Extracted | Limit |
+|---|---|---|---|
+| One core with its clock cell | 360.7 fJ | 492.9 fJ | at most 250 fJ (not met, pending) |
+| A second core on the same clock cell | 287.4 fJ | 377.8 fJ | at most 170 fJ (not met, pending) |
+
+The groups leave out the charge of the n-wells tied to vdd, and the two benches are separate decks, so the totals differ slightly. The schematic figures come from `signoff sim` of the two benches with `--schematic` on the final circuits. The extracted energy a decision comes from the CI run at 4f87051, and the extracted groups from `signoff sim signoff/comparator.toml energy_nodes --corner typical` on the same commit, because signoff runs no bench that holds no row. The design's attempts at the energy rows are in runs/comparator_redesign.md.
 
 ## Model
 
@@ -100,14 +129,14 @@ The model is a set of equations in `model/channel.py`. The CSA is a charge gain 
 
 | Parameter | Conditions | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|---|
-| Model conversion gain | peak of the CSA and shaper fits in series | 83.16 | 71.29 | 93.13 | 50 to 110 mV/fC | model |
-| Error against the transistors | the gain bench on the whole channel | 3.24 | 3.51 | 3.77 | at most 10 % | model and extracted |
-| S-curve 50 % point | threshold half a nominal 1 fC peak below the baseline, 10,000 events a charge | 3326 | 3660 | 3269 | | model |
-| S-curve width | sigma of an erf fit | 99.3 | 107.0 | 100.0 | | model |
-| ENC | the .noise spectrum of the CSA and shaper over the model's peak, 27 C / 0 C / 70 C | 94.7 | 92.2 | 97.0 | | model |
-| Tracking time constant | extracted comparator, step at the threshold level | 5.18 | 11.71 | 3.42 | | extracted |
+| Model conversion gain | peak of the CSA and shaper fits in series | 85.59 | 72.85 | 97.38 | 50 to 110 mV/fC | model |
+| Error against the transistors | the gain bench on the whole channel | 3.34 | 2.80 | 3.53 | at most 10 % | model and extracted |
+| S-curve 50 % point | threshold half a nominal 1 fC peak below the baseline, 10,000 events a charge | 3168 | 3165 | 3176 | | model |
+| S-curve width | sigma of an erf fit | 95.1 | 94.2 | 98.0 | | model |
+| ENC | the .noise spectrum of the CSA and shaper over the model's peak, 27 C / 0 C / 70 C | 94.3 | 92.4 | 96.0 | | model |
+| Tracking time constant | extracted comparator, step at the threshold level | 2.54 | 3.59 | 1.95 | | extracted |
 
-The S-curve's 50 % point lies above the 3121 e- of half a 1 fC charge because the held input reaches only part of the shaper's peak: 94 % at typical, 85 % at slow and 95 % at fast. The width follows the ENC scaled by the same share. The model's ENC is taken at each corner's own temperature. At slow, 0 C and fast, 70 C it lies 7 % and 6 % above the noise bench's 86.2 and 91.9 e-, which divide the same kind of .noise output by the transistors' own sampled peak. The model's peak sits 3 to 4 % under the transistors' at every corner, which accounts for part of the difference.
+All from the model bench of the CI run at 4f87051. The S-curve's 50 % point lies 1.4 to 1.8 % above the 3121 e- of half a 1 fC charge, because the held input reaches 98.2 to 98.6 % of the shaper's peak. Before the fourth comparator it reached 85 % at slow, and the 50 % point sat 17 % high there. The width follows the ENC scaled by the same share. The model's ENC is taken at each corner's own temperature. At slow, 0 C and fast, 70 C it lies 5 % above the noise bench's 87.7 and 91.4 e-, which divide the same kind of .noise output by the transistors' own sampled peak. The model's peak sits about 3 % under the transistors' at every corner, which accounts for part of the difference.
 
 ![S-curve](s_curve.png)
 
@@ -121,10 +150,10 @@ The specification promises that at 1.6 V and the slow corner, at 0 and 70 C, at 
 
 | Condition | Samples counting correctly | Smallest margin | Offset sigma | Baseline sigma | Limit | Source |
 |---|---|---|---|---|---|---|
-| 1.6 V, slow, 0 C | 40 of 40 | 14.42 sigma (sample 24) | 2.41 mV | 2.88 mV | at least 39 of 40 | model, extracted comparator, schematic CSA and shaper |
-| 1.6 V, slow, 70 C | 40 of 40 | 18.48 sigma (sample 24) | 2.63 mV | 2.84 mV | at least 39 of 40 | same |
+| 1.6 V, slow, 0 C | 40 of 40 | 24.77 sigma (sample 34) | 2.66 mV | 2.88 mV | at least 39 of 40 | model, extracted comparator, schematic CSA and shaper |
+| 1.6 V, slow, 70 C | 40 of 40 | 21.74 sigma (sample 34) | 2.81 mV | 2.84 mV | at least 39 of 40 | same |
 
-No event of the 800,000 modelled counted other than once. The margin of a sample is the smaller of its quiet margin (baseline to threshold, less the offset) and its hit margin (the lowest held sample at the worst clock phase, past the threshold), in units of the shaper's .noise sigma and the holds' kT/C together. The cut of the bias references added devices to the CSA ahead of the comparator in the netlist, so every mismatch sample is a new draw: the comparator is unchanged, but its offset sigma moved from 1.92 to 2.41 mV at 0 C. On the earlier draw, sample 34 at 0 C, then the one with the smallest margin, was run again on the whole channel bench on transistors with its own mismatch and the nominal threshold: it counted four of four 1 fC pulses and none in the quiet window (runs/yield_replay.md). Sample 24 of the new draw has not been replayed (`make replay SEED=24 TEMP=0 THRESHOLD_MV=860.74` would do it).
+From the yield bench of the CI run at 4f87051. No event of the 800,000 modelled counted other than once. The margin of a sample is the smaller of its quiet margin (baseline to threshold, less the offset) and its hit margin (the lowest held sample at the worst clock phase, past the threshold), in units of the shaper's .noise sigma and the holds' kT/C together. The margins grew from 14.4 and 18.5 sigma because the holds now keep 98 % of the peak instead of 85 % at slow. The split comparator orders its devices differently in the netlist, so its mismatch samples are a new draw. On an earlier draw, sample 34 at 0 C, then the one with the smallest margin, was run again on the whole channel bench on transistors with its own mismatch and the nominal threshold: it counted four of four 1 fC pulses and none in the quiet window (runs/yield_replay.md). Sample 34 of this draw has not been replayed (`make replay SEED=34 TEMP=0 THRESHOLD_MV=1057.2` would do it).
 
 ![Offset histogram](offset_histogram.png)
 
