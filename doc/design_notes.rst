@@ -120,6 +120,9 @@ Offset over the stretch line with the cells drawn
 Holds shrunk for the larger pair, and resolution at fast
    With the 5 um pair the step share at the 3 fC level at slow read 0.553 against its 0.55 line, and the holds went from 5 by 6 to 5 by 5.4 um (about 56 fF), which read 0.570 and put the delay there at 2.39 ns. The resolution row, met at fast with the 3 um pair on the drawn cells before the CSA feedback capacitor grew, read 1 of 29 wrong at fast in the first CI run and 2 with the 5 um pair. Each is the first miss after a run of hits: the threshold line reaches only about 0.8 mV of its step by that decision, and the drawn comparator leans 0.3 to 0.5 mV toward hits at fast. Splitting the decision-detect gate's PMOS stack into two mirrored halves took 0.16 mV of that lean away and one wrong decision, but was not drawn in the time left; the row stays pending (runs/comparator_redesign.md, "Resolution at fast").
 
+The 3 fC level at the low-capacitor crossing
+   At ss, 1.6 V, 0 C with low passives the gain is highest, so three 1 fC peaks under the baseline put both comparator inputs at 0.776 V. There one of the two 5 mV decisions of the three_fc bench went wrong and a window closed 0.244 of a step (``make crossings`` at 4f87051), because the PMOS track switch and the pair are both near threshold at that level and temperature. Not fixed; a CMOS track switch is the change to try with the second threshold (runs/crossings.md, "Misses left").
+
 Counter
 -------
 

@@ -265,7 +265,7 @@ The review found one cause under every unmet comparator row: the holds followed 
    * - Finding 24. With vref at 1.1 V the landed comparator reached the 3 fC level, but the 4 fC linearity at slow transistors with low passives read 11.03 % against 10 %.
      - high
      - vref is 1.1 V in every bench, the README's bench conditions and the datasheet's pin table. The shaper OTA's compensation capacitor went from about 300 to 130 fF, which took that linearity to 7.48 % with the landed comparator (design notes, "Shaper OTA out of headroom at 1.1 V").
-     - Rows ``delay_3fc``, ``delay_3fc_temps``, ``kick_3fc``, ``kick_3fc_temps`` and ``offset_3fc`` from the ``three_fc`` bench: delay 2.15, 2.39 and 2.03 ns and kick 2.12, 2.78 and 1.98 mV at typical, slow and fast, 2.07 ns and 2.23 mV at slow, 70 C, and an offset sigma of 2.36 mV over 40 samples at slow, 0 C, in the CI run at 4f87051. Rows ``linearity_4fc``, ``gain`` and ``stability`` at every corner in the same run, and at the crossings (runs/crossings.md): met at the three crossings, the gain at slow_low at 105.7 mV/fC after the CSA feedback capacitor grew to 1.36 um (design notes, "Gain over its line at the low-capacitor crossing"). At slow_low, where the 3 fC level falls to 0.775 V, the rows at that level miss (3.58 ns, step share 0.347); they are not rows of the crossings, and runs/crossings.md records them.
+     - Rows ``delay_3fc``, ``delay_3fc_temps``, ``kick_3fc``, ``kick_3fc_temps`` and ``offset_3fc`` from the ``three_fc`` bench: delay 2.15, 2.39 and 2.03 ns and kick 2.12, 2.78 and 1.98 mV at typical, slow and fast, 2.07 ns and 2.23 mV at slow, 70 C, and an offset sigma of 2.36 mV over 40 samples at slow, 0 C, in the CI run at 4f87051. Rows ``linearity_4fc``, ``gain`` and ``stability`` at every corner in the same run, and at the crossings (runs/crossings.md): met at the three crossings in the run at 4f87051, the gain at slow_low at 105.5 mV/fC after the CSA feedback capacitor grew to 1.36 um (design notes, "Gain over its line at the low-capacitor crossing"). At slow_low, where the 3 fC level falls to 0.776 V, the rows at that level miss (a wrong 5 mV decision at 0 C, step share 0.244); the crossings are recorded in runs/crossings.md, not held by rows.
    * - Finding 25. The switches reconnected while the pair still returned its charge, so 0.5 to 1.5 fC passed through each switch every period.
      - medium
      - The interlock: the switches close only when phase_2 rises, about 0.5 ns after restore has turned the precharge on and the follower has lifted the common source, and the tails turn on only after the switches have opened.
@@ -312,7 +312,7 @@ Cases met while settling and drawing the fourth attempt, each run before it was 
      - high
      - Not fixed. A decision-detect gate split into two mirrored PMOS stacks took 0.16 mV of the lean away and one wrong decision in an edited netlist, and is the next change to draw. The larger pair that the stretch offset needed made the row worse by one decision.
      - Row ``resolution`` at fast, pending with four recorded attempts (runs/comparator_redesign.md, "Resolution at fast"), and runs/crossings.md, "Misses left".
-   * - At slow_low the 3 fC level falls to 0.775 V at 0 C, where the PMOS switch and the pair are both near threshold: 3.58 ns and a step share of 0.347.
+   * - At slow_low the 3 fC level falls to 0.776 V at 0 C, where the PMOS switch and the pair are both near threshold: one of the two 5 mV decisions goes wrong and a window closes 0.244 of a step.
      - medium
      - None yet. A CMOS track switch is the fix to try with the second threshold.
      - runs/crossings.md, "Misses left".

@@ -12,34 +12,35 @@ Each bench was run once, nominal, at the crossings that the specification's rang
 
 ## Final run
 
-On main at eb22188 (the fourth comparator, split into comparator_clock and comparator_core, both extracted; vref 1.1 V; shaper compensation of about 130 fF; CSA feedback capacitor of 1.36 um square), 2026-12-26, with the tracking and three_fc benches added to the list. Every row of the specification is met at the three crossings. Of the project rows, the resolution row misses at both fast crossings and the rows at the 3 fC level miss at slow_low, as listed under "Misses left" below. The power rows are judged at these corners too, although both are stated at 1.8 V and 27 C only. The closest rows of the specification are the gain at slow_low (105.7 against 110 mV/fC), the ENC stretch row (96.1 against 100 e- at slow_low, 70 C), the baseline shift at fast_high_low_supply (4.47 against 5 mV) and the kick at the 3 fC level at slow_low (5.00 against 5 mV).
+On main at 4f87051 (the fourth comparator, split into comparator_clock and comparator_core, both extracted, with its pair of 5/1.07 um devices and holds of about 56 fF; vref 1.1 V; shaper compensation of about 130 fF; CSA feedback capacitor of 1.36 um square), 2026-12-26, with the tracking and three_fc benches added to the list. Every row of the specification is met at the three crossings except the power row at fast_high (141.8 against 140 uW), which the specification states at 1.8 V and 27 C only, so it is not a miss of the specification. Of the project rows, the resolution row misses at both fast crossings and the rows at the 3 fC level miss at slow_low, as listed under "Misses left" below. The closest rows of the specification are the gain at slow_low (105.5 against 110 mV/fC), the ENC stretch row (96.1 against 100 e- at slow_low, 70 C) and the baseline shift at fast_high_low_supply (4.46 against 5 mV).
 
 | Figure | slow_low | fast_high_low_supply | fast_high |
 |---|---|---|---|
-| Conversion gain (mV/fC) | 105.7 | 70.8 | 71.2 |
-| ENC at 0 C / 70 C, .noise estimate (e-) | 86.6 / 96.1 | 88.8 / 95.0 | 89.8 / 96.0 |
-| CSA / shaper phase margin (deg) | 110.5 / 94.7 | 99.7 / 100.3 | 97.5 / 100.1 |
-| Baseline shift after twenty 1 fC pulses (mV) | 0.73 | 4.47 | 3.78 |
-| 4 fC gain against 1 fC gain (%) | 7.79 | 0.16 | 0.83 |
-| Hits of a 1 fC pulse 500 ns after 4 fC | 6 | 5 | 3 |
-| Comparator offset, nominal, at the threshold level (mV) | -0.12 | -0.30 | -0.24 |
-| Kick over the decision period (mV) | 3.92 | 1.40 | 1.14 |
-| Comparator delay at 5 mV, 0 C / 70 C (ns) | 1.44 / 1.37 | 0.95 / 0.93 | 0.74 / 0.76 |
+| Conversion gain (mV/fC) | 105.5 | 70.8 | 71.2 |
+| ENC at 0 C / 70 C, .noise estimate (e-) | 86.6 / 96.1 | 88.8 / 95.1 | 89.8 / 96.0 |
+| CSA / shaper phase margin (deg) | 110.4 / 95.0 | 99.7 / 100.4 | 97.5 / 100.3 |
+| Baseline shift after twenty 1 fC pulses (mV) | 0.75 | 4.46 | 3.74 |
+| 4 fC gain against 1 fC gain (%) | 7.74 | 0.26 | 0.43 |
+| Hits of a 1 fC pulse 500 ns after 4 fC | 6 | 4 | 2 |
+| Comparator offset, nominal, at the threshold level (mV) | -0.21 | -0.37 | -0.29 |
+| Kick over the decision period (mV) | 3.67 | 1.53 | 1.22 |
+| Comparator delay at 5 mV, 0 C / 70 C (ns) | 1.65 / 1.58 | 1.07 / 1.05 | 0.85 / 0.87 |
 | Wrong decisions at 5 mV | 0 | 0 | 0 |
-| Held share of a 1 fC peak | 0.990 | 0.999 | 1.002 |
-| Step share, threshold level / 3 fC level | 0.848 / 0.347 | 0.759 / 0.746 | 0.763 / 0.752 |
-| Decision memory (mV) | 0.139 | 0.079 | 0.215 |
-| Decisions of 1 mV decided wrong, of 29 | 0 | 2 | 2 |
-| Delay at 5 mV at the 3 fC level, 0 C / 70 C (ns) | 3.58 / 2.45 | 1.26 / 1.16 | 1.06 / 0.99 |
-| Kick at the 3 fC level, 0 C / 70 C (mV) | 5.00 / 3.91 | 1.65 / 1.33 | 2.34 / 1.60 |
+| Held share of a 1 fC peak | 0.988 | 1.000 | 1.002 |
+| Step share, threshold level / 3 fC level | 0.832 / 0.244 | 0.753 / 0.738 | 0.758 / 0.745 |
+| Decision memory (mV) | 0.106 | 0.066 | 0.175 |
+| Decisions of 1 mV decided wrong, of 29 | 0 | 3 | 2 |
+| Delay at 5 mV at the 3 fC level, 0 C / 70 C (ns) | one wrong / 3.32 | 1.56 / 1.40 | 1.36 / 1.22 |
+| Kick at the 3 fC level, 0 C / 70 C (mV) | 4.57 / 3.55 | 1.57 / 1.34 | 2.07 / 1.34 |
 | Detector current sunk (nA) | 10 | 10 | 10 |
 | Pulse counts, quiet counts, count steps wrong | 4, 0, 0 | 4, 0, 0 | 4, 0, 0 |
-| Channel power, of which the comparator (uW) | 93.5, 34.9 | 99.5, 38.1 | 137.4, 56.2 |
+| Channel power, of which the comparator (uW) | 97.5, 38.9 | 103.3, 42.0 | 141.8, 60.6 |
 
 ## Misses left
 
-- Resolution at fast_high and fast_high_low_supply: 2 of 29 decisions wrong at each, as the landed comparator also read there. At these crossings the isolation resistors and holds are at their largest, and a window closes only 0.76 of a step at the threshold level, so the first decision after a 2 mV step from hits to misses sees a held difference of about -0.53 mV by that share, while the tracking bench at fast_high puts the flip point after a run of hits at -0.61 mV. The comparator's systematic offset of about -0.4 to -0.6 mV there (-0.25 mV on the schematic at fast) takes the rest of the margin. Not a row of signoff/channel.toml, for the reason below.
-- The 3 fC level at slow_low: a delay of 3.58 ns at 0 C against 2.5 ns, a step share of 0.347 against 0.55 and a kick of 5.00 mV against 5 mV. The high gain there puts the level at 0.775 V at 0 C, where the PMOS track switch and the pair at ss, 0 C are both near threshold. A CMOS track switch, which the plan allows, is the fix to try at the second threshold's step; it would change the kick balance and the drawn core.
+- Resolution at fast_high and fast_high_low_supply: 2 and 3 of 29 decisions wrong, as at the fast corner (2), where the row is pending. Each is the first miss after a run of hits. The isolation resistors and holds are at their largest at these crossings, a window closes only about 0.75 of a step at the threshold level, and the drawn comparator leans 0.3 to 0.5 mV toward hits (runs/comparator_redesign.md, "Resolution at fast").
+- The 3 fC level at slow_low: one of the two 5 mV decisions at 0 C goes wrong, 3.32 ns at 70 C against 2.5 ns, and a step share of 0.244 against 0.55. The high gain there puts the level at 0.776 V at 0 C, where the PMOS track switch and the pair at ss, 0 C are both near threshold. A CMOS track switch, which the plan allows, is the fix to try at the second threshold's step; it would change the kick balance and the drawn core.
+- An earlier run of this list on eb22188, with the pair of 3 um devices and 62 fF holds, read 2 and 2 wrong decisions at the fast crossings and 3.58 ns, a step share of 0.347 and a kick of 5.00 mV at the 3 fC level at slow_low. The CSA feedback capacitor had grown from 1.3 to 1.36 um square before it, because a run before that read a gain of 111.7 mV/fC at slow_low (design notes, "Gain over its line at the low-capacitor crossing").
 
 ## Run before the comparator redesign
 
