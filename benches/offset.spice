@@ -11,7 +11,7 @@ Comparator offset and kickback at the threshold level, shaper output on inn and 
 .param vref_level={vref_nominal} charge_current=200n
 .param vth_center={vref_nominal-0.04}
 * The threshold ramps 0.3 mV a clock, so the flip is found to within 0.15 mV and the holds trail the
-* pins by under 0.1 mV.
+* pins by about 0.1 mV at slow and less elsewhere.
 .param span=0.012 ramp_start=20n ramp_stop=820n
 
 * SUPPLY AND CLOCK

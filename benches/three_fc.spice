@@ -136,7 +136,7 @@ end
 
 * OFFSET
 * inp ramps 24 mV over 800 ns, 0.3 mV a clock. With 0.6 of a step closed a window at slow, the holds
-* trail the pins by about 0.2 mV there, and by under 0.1 mV at typical and fast. The offset is
+* trail the pins by about 0.2 mV there, and by about 0.1 mV or less at typical and fast. The offset is
 * inp - inn midway between the edge that first decides hit and the one before it.
 alterparam step = 0
 alterparam ramp = 0.012

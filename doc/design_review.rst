@@ -210,7 +210,7 @@ The plan for power headroom, threshold trim and a second threshold was reviewed 
      - ``trim_dac`` on the pending list.
    * - Finding 17. The PMOS track switch stops conducting at the second threshold's level, so the comparator loses its drive there.
      - high
-     - The shaper baseline moved to 1.1 V, so the 3 um PMOS switches of the fourth attempt keep a source-gate voltage of at least 0.77 V down to the 3 fC level at the corners (finding 24 below).
+     - The shaper baseline moved to 1.1 V, so the 3 um PMOS switches of the fourth attempt keep a source-gate voltage of at least 0.79 V down to the 3 fC level at the corners (0.796 V at fast, tracking bench, CI run at 4f87051) (finding 24 below).
      - Project rows ``delay_3fc``, ``delay_3fc_temps``, ``kick_3fc``, ``kick_3fc_temps`` and ``offset_3fc`` from the ``three_fc`` bench, met (finding 24 below).
    * - Finding 18. A configuration chain reset by rst_n would lose the trim at every frame.
      - medium

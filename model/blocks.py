@@ -22,7 +22,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # TRACK AND HOLD
 # The track switches are closed from about half a nanosecond after the latch has decided until the
-# rising edge. 7 ns stands for that window, which runs from about 6 ns at slow to 8.5 ns at fast. The
+# rising edge. 7 ns stands for that window, which runs from about 6.3 ns at slow to 8.2 ns at fast. The
 # tracking fit and the model use the same window, so an error in it moves the fitted tau_track and
 # largely cancels.
 TRACK_WINDOW = 7e-9

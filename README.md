@@ -132,7 +132,7 @@ The channel bench measures its own threshold. A first 1 fC pulse, while the shut
 
 The leakage bench steps a DC current into the input through 0, then 1, 2, 3.5 and 5 nA sourced, then 5, 10, 15 and 20 nA sunk, with one 1 fC pulse and a 300 ns quiet window at each step. A step passes when the pulse counts once, the window stays empty, and the CSA output has stopped drifting. The resolution bench holds the shaper output at the threshold level and moves vth 1 mV above and below it in runs of five clock periods. The three_fc bench drives both comparator inputs through threshold networks three 1 fC peaks under the baseline, and ramps inp there by 0.3 mV a clock for the offset. The tracking bench reads the held share of a 1 fC peak on the comparator that the shaper drives, and steps a second comparator's inputs, each behind 10 kOhm and 100 fF: the share of a 10 mV step that the holds close in one track window at the threshold level and at the 3 fC level, and the decision memory, the flip point of the held difference after five hits less the flip point after five misses, found by a bisection of twelve steps.
 
-The offset and delay benches first measure the shaper's baseline and 1 fC peak of the same sample, then lower vref by half the peak, so that both comparator inputs sit at the threshold level where real decisions are made. The offset bench then ramps vth by 0.3 mV a clock, slow enough that the holds trail their pins by under 0.1 mV, so its figure is the offset and not the lag. The sample's own peak stands in for the nominal one, because a mismatch sample cannot switch its mismatch off. The baseline bench reads the quiet shaper output of one mismatch sample, with the comparator clocking as its load.
+The offset and delay benches first measure the shaper's baseline and 1 fC peak of the same sample, then lower vref by half the peak, so that both comparator inputs sit at the threshold level where real decisions are made. The offset bench then ramps vth by 0.3 mV a clock, slow enough that the holds trail their pins by about 0.1 mV at slow, where a window closes 0.73 of a step, and less elsewhere, so its figure is the offset and not the lag. The sample's own peak stands in for the nominal one, because a mismatch sample cannot switch its mismatch off. The baseline bench reads the quiet shaper output of one mismatch sample, with the comparator clocking as its load.
 
 ## Folders
 

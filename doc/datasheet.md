@@ -31,7 +31,7 @@ jorphotonchannel is one pixel channel of a photon-counting X-ray readout chip, i
 | ib_fb | bias current | input | 250 nA into the pin | divided by 20 inside for the 12.5 nA reset tail |
 | ib_sh | bias current | input | 250 nA into the pin | shaper OTA tail (6 uA) |
 | vref | analog voltage | input | 1.1 V | shaper reference; the shaper output rests near it and falls by the pulse |
-| vth | analog voltage | input | 0.77 to 1.06 V | threshold; a hit is a held shaper output below vth. Characterised at the baseline less half a 1 fC peak (1.046 to 1.054 V) and at three 1 fC peaks under the baseline (0.775 to 0.855 V) |
+| vth | analog voltage | input | 0.79 to 1.06 V | threshold; a hit is a held shaper output below vth. Characterised at the baseline less half a 1 fC peak (1.050 to 1.057 V) and at three 1 fC peaks under the baseline (0.796 to 0.871 V), levels of the tracking bench at the three corners in the CI run at 4f87051, extracted |
 | hit | digital | output | 0 to vdd | the held decision, one clock period a decision |
 | rst_n | digital | input | 0 to vdd | synchronous, active low, in the clk domain |
 | shutter | digital | input | 0 to vdd | counting is enabled while high |
