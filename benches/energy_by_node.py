@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import ModelError  # noqa: E402
-from model.blocks import run_spice  # noqa: E402
+from model.blocks import ROOT, run_spice  # noqa: E402
 
 # GROUPS
 # A device with a terminal on vdd is fed from its group's own zero-volt source. The group is named by
@@ -29,44 +29,44 @@ GROUPS = {
 DEFAULT_GROUP = {"comparator_core": "core_other", "comparator_clock": "clock_logic"}
 ORDER = ["drains", "common_source", "latch", "decision_detect", "core_other", "switch_drive",
          "clock_logic"]
-# The deck ties both cells' ports to top-level nets of the same names, except these.
-PORTS = {"undecided_1": "undecided", "undecided_2": "vss"}
+# The one-core instances of the energy bench, whose supplies are split
+INSTANCES = {"comparator_clock": "xclock_one", "comparator_core": "xcore_one"}
 PERIODS = 20
 PERIOD = 10e-9
 START = 20e-9
 
-DECK = """* Energy of one comparator core and its clock cell by node
-.include {header}
-.include cells.spice
-.param level=1.06
-Vdd vdd 0 {{vdd}}
-Vclk clk_src 0 PULSE(0 {{vdd}} 0 200p 200p 4.8n 10n)
-Rclk clk_src clk 500
-Cwire_clk clk 0 6f
-Vp inp_src 0 {{level}}
-Rp inp_src inp 10k
-Cp inp 0 100f
-Vn inn_src 0 {{level+0.035}}
-Rn inn_src inn 10k
-Cn inn 0 100f
-xclock clk undecided 0 evaluate restore idle reset track trackb vdd 0 comparator_clock
-xcore inp inn trim evaluate restore idle reset track trackb undecided outp outn vdd 0 comparator_core
-xlatch outp outn hit hitb vdd 0 sr_latch
-Cwire_evaluate evaluate 0 0.5f
-Cwire_restore restore 0 0.5f
-Cwire_idle idle 0 0.5f
-Cwire_reset reset 0 0.5f
-Cwire_track track 0 0.5f
-Cwire_trackb trackb 0 0.5f
-Cwire_undecided undecided 0 0.5f
-.param vdd={vdd}
-.control
-set filetype=ascii
-tran 10p 221n 0 50p
-write waves.raw all
-.endc
-.end
-"""
+
+def energy_deck(header, netlist, supply):
+    """The energy bench's own deck on the split netlist, writing every vector for the groups and the wiring."""
+    lines = (ROOT / "benches" / "comparator_energy.spice").read_text().splitlines()
+    body, saving = [], False
+    for line in lines[1:]:
+        lowered = line.strip().lower()
+        if lowered.startswith(".include ../circuits/"):
+            continue
+        if lowered.startswith(".save") or (saving and lowered.startswith("+")):
+            saving = True
+            continue
+        saving = False
+        body.append(line)
+        if lowered.startswith("tran "):
+            body += ["set filetype=ascii", "write waves.raw all"]
+    if not any(line.startswith("write waves.raw") for line in body):
+        raise ModelError("comparator_energy.spice has no tran line")
+    deck = [lines[0], f".include {header}", f".include {netlist}", f".param vdd={supply}"]
+    return "\n".join(deck + body) + "\n", lines
+
+
+def port_nets(netlist, lines):
+    """For each split cell, its ports mapped to the nets of its one-core instance."""
+    ports = {}
+    for cell, instance in INSTANCES.items():
+        header = re.search(rf"^\.subckt {cell} (.*)$", netlist, re.M | re.I)
+        line = next((line for line in lines if line.split()[:1] == [instance]), None)
+        if not header or not line:
+            raise ModelError(f"no subcircuit {cell} or instance {instance}")
+        ports[cell] = dict(zip(header.group(1).split(), line.split()[1:-1]))
+    return ports
 
 
 def split_supplies(netlist):
@@ -127,7 +127,9 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     netlist, capacitors = split_supplies(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     (work / "cells.spice").write_text(netlist)
-    run_spice(DECK.format(header=os.environ["SIGNOFF_HEADER"], vdd=supply), work, "energy_by_node")
+    deck, lines = energy_deck(os.environ["SIGNOFF_HEADER"], "cells.spice", supply)
+    ports = port_nets(netlist, lines)
+    run_spice(deck, work, "energy_by_node")
 
     waves = read_raw(work / "waves.raw")
     time = waves["time"]
@@ -137,19 +139,18 @@ def main():
         return np.trapezoid(waves[vector][window], time[window])
 
     def voltage(cell, net):
-        net = PORTS.get(net, net)
-        if net in ("vss", "0", "gnd"):
+        name = ports[cell].get(net, f"{INSTANCES[cell]}.{net}")
+        if name in ("0", "vss", "gnd"):
             return np.zeros_like(time)
-        for key in (f"v({net})", f"v({'xcore' if cell == 'comparator_core' else 'xclock'}.{net})"):
-            if key in waves:
-                return waves[key]
-        raise ModelError(f"no waveform for {cell} net {net}")
+        if f"v({name})" not in waves:
+            raise ModelError(f"no waveform for {cell} net {net}")
+        return waves[f"v({name})"]
 
     # SUPPLY CHARGE
     energies = {}
     for group in ORDER:
         core = group == DEFAULT_GROUP["comparator_core"] or group in GROUPS["comparator_core"].values()
-        name = f"i(v.{'xcore' if core else 'xclock'}.v{group})"
+        name = f"i(v.{INSTANCES['comparator_core' if core else 'comparator_clock']}.v{group})"
         if name not in waves:
             raise ModelError(f"energy_by_node has no current {name}")
         energies[group] = charge(name) * supply / PERIODS

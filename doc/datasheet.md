@@ -103,25 +103,25 @@ The comparator decides once a clock period, so its power over 100 MHz is its ene
 
 ## Comparator energy
 
-The comparator decides once a clock period. Its energy a decision is the charge that the clock cell and the core draw from vdd over twenty periods, times vdd, over twenty, with quiet misses at the threshold level, an SR latch as load and 0.5 fF on each line between the cells (bench energy of signoff/comparator.toml). A second core on the same clock cell, deciding the other way every period, adds the second figure. By node, every device with a terminal on vdd is fed from the zero-volt source of its group, named by the net on its other terminal (bench energy_nodes, benches/energy_by_node.py). The wiring line is the sum over the extracted capacitors of capacitance times vdd times swing, and is spread over the groups above it. Both at typical, 1.8 V, 27 C.
+The comparator decides once a clock period. Its energy a decision is the charge that the clock cell and the core draw from vdd over twenty periods, times vdd, over twenty, with quiet misses at the threshold level, an SR latch as load and 0.5 fF on each line between the cells (bench energy of signoff/comparator.toml). A second core on the same clock cell, deciding the other way every period, adds the second figure. By node, the same deck runs again with every device of the one-core instances that has a terminal on vdd fed from the zero-volt source of its group, named by the net on its other terminal (bench energy_nodes, benches/energy_by_node.py). The wiring line is the sum over the extracted capacitors of capacitance times vdd times swing, and is spread over the groups above it. Both at typical, 1.8 V, 27 C.
 
 | Group (what the supply charges) | Schematic | Extracted |
 |---|---|---|
 | Drains (precharge PMOS) | 88.6 | 109.1 |
-| Common source (source follower) | 68.8 | 81.8 |
+| Common source (source follower) | 68.7 | 81.9 |
 | Latch (inputs and cross-coupled pair) | 37.3 | 56.6 |
 | Decision detect (undecided) | 16.5 | 24.1 |
 | Switch drive (track and trackb) | 49.3 | 71.4 |
-| Clock cell logic | 99.8 | 148.8 |
-| Total, one core with its clock cell (fJ) | 360.2 | 491.8 |
-| Of which wiring (fJ) | 0 | 142.9 |
+| Clock cell logic | 99.8 | 148.9 |
+| Total, one core with its clock cell (fJ) | 360.2 | 491.9 |
+| Of which wiring (fJ) | 0 | 143.1 |
 
 | Figure | Schematic | Extracted | Limit |
 |---|---|---|---|
 | One core with its clock cell | 360.7 fJ | 492.9 fJ | at most 250 fJ (not met, pending) |
 | A second core on the same clock cell | 287.4 fJ | 377.8 fJ | at most 170 fJ (not met, pending) |
 
-The groups leave out the charge of the n-wells tied to vdd, and the two benches are separate decks, so the totals differ slightly. The schematic figures come from `signoff sim` of the two benches with `--schematic` on the final circuits. The extracted energy a decision comes from the CI run at 4f87051, and the extracted groups from `signoff sim signoff/comparator.toml energy_nodes --corner typical` on the same commit, because signoff runs no bench that holds no row. The design's attempts at the energy rows are in runs/comparator_redesign.md.
+The groups leave out the charge of the n-wells tied to vdd, so their total lies about 1 fJ under the energy bench's. The schematic figures come from `signoff sim` of the two benches with `--schematic` on the final circuits. The extracted energy a decision comes from the CI run at 4f87051, and the extracted groups from `signoff sim signoff/comparator.toml energy_nodes --corner typical` on netlists equal to those of that commit, because signoff runs no bench that holds no row. The design's attempts at the energy rows are in runs/comparator_redesign.md.
 
 ## Model
 
