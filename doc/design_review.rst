@@ -316,3 +316,19 @@ Cases met while settling and drawing the fourth attempt, each run before it was 
      - medium
      - None yet. A CMOS track switch is the fix to try with the second threshold.
      - runs/crossings.md, "Misses left".
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The vth range reached 0.79 V at every corner, below the slow 3 fC level; the wait after power-up was unstated.
+     - low
+     - Pin table: vth range as characterised; shutter opened after the front end settles.
+     - Not covered by a bench.

@@ -31,10 +31,10 @@ jorphotonchannel is one pixel channel of a photon-counting X-ray readout chip, i
 | ib_fb | bias current | input | 250 nA into the pin | divided by 20 inside for the 12.5 nA reset tail |
 | ib_sh | bias current | input | 250 nA into the pin | shaper OTA tail (6 uA) |
 | vref | analog voltage | input | 1.1 V | shaper reference; the shaper output rests near it and falls by the pulse |
-| vth | analog voltage | input | 0.79 to 1.06 V | threshold; a hit is a held shaper output below vth. Characterised at the baseline less half a 1 fC peak (1.050 to 1.057 V) and at three 1 fC peaks under the baseline (0.796 to 0.871 V), levels of the tracking bench at the three corners in the CI run at 4f87051, extracted |
+| vth | analog voltage | input | baseline less half a 1 fC peak (1.050 to 1.057 V) down to three 1 fC peaks under the baseline (0.871 V at slow, 0.796 V at fast) | threshold; a hit is a held shaper output below vth. The range is the levels of the tracking bench at the three corners in the CI run at 4f87051, extracted. At slow, a threshold below 0.871 V is not characterised, and near 0.79 V it misses the 2.5 ns delay limit and decides late after a change of sign |
 | hit | digital | output | 0 to vdd | the held decision, one clock period a decision |
 | rst_n | digital | input | 0 to vdd | synchronous, active low, in the clk domain |
-| shutter | digital | input | 0 to vdd | counting is enabled while high |
+| shutter | digital | input | 0 to vdd | counting is enabled while high. Open it only after the front end has settled from power-up: counting started a few microseconds after the supply comes up loses pulses and can count without a photon |
 | count[11:0] | digital | output | 0 to 4095 | clears in reset, holds at 4095 |
 | vdd_amp, vdd_reset, vdd_shaper, vdd_comparator, vdd_latch | supply | | 1.6 to 1.95 V | one pin a block of the channel parent, tied to one supply with the counter's; the bench feeds each from its own zero-volt source to read its power |
 | vss | ground | | 0 V | |
