@@ -31,7 +31,7 @@ jorphotonchannel is one pixel channel of a photon-counting X-ray readout chip, i
 | ib_fb | bias current | input | 250 nA into the pin | divided by 20 inside for the 12.5 nA reset tail |
 | ib_sh | bias current | input | 250 nA into the pin | shaper OTA tail (6 uA) |
 | vref | analog voltage | input | 1.1 V | shaper reference; the shaper output rests near it and falls by the pulse |
-| vth | analog voltage | input | baseline less half a 1 fC peak (1.050 to 1.057 V) down to three 1 fC peaks under the baseline (0.871 V at slow, 0.796 V at fast) | threshold; a hit is a held shaper output below vth. The range is the levels of the tracking bench at the three corners in the CI run at 4f87051, extracted. At slow, a threshold below 0.871 V is not characterised, and near 0.79 V it misses the 2.5 ns delay limit and decides late after a change of sign |
+| vth | analog voltage | input | baseline less half a 1 fC peak (1.050 to 1.057 V) down to three 1 fC peaks under the baseline (0.871 V at slow, 0.796 V at fast) | threshold; a hit is a held shaper output below vth. The range's ends are the tracking bench's levels at the three corners in the CI run at 4f87051, extracted. Below the lower end at slow, vth is not characterised, and near 0.79 V it misses the 2.5 ns delay limit and decides late after a change of sign |
 | hit | digital | output | 0 to vdd | the held decision, one clock period a decision |
 | rst_n | digital | input | 0 to vdd | synchronous, active low, in the clk domain |
 | shutter | digital | input | 0 to vdd | counting is enabled while high. Open it only after the front end has settled from power-up: counting started a few microseconds after the supply comes up loses pulses and can count without a photon |
